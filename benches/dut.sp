@@ -1,0 +1,27 @@
+* dapcdc bench load: the macro with its sensor, reference capacitor and trim
+
+.include spice/dapcdc_analog.sp
+.param cx=1p
+
+* supply
+Vdd avdd 0 {vdd}
+
+* sensor, 10 pF at each terminal
+Cx drx sense_x {cx}
+Rxs sense_x sense 1
+Cpx1 drx 0 10p
+Cpx2 sense 0 10p
+
+* reference capacitor, 2 pF at each terminal
+Cref drref sense_r 2p
+Rrs sense_r sense 1
+Cpr1 drref 0 2p
+Cpr2 sense 0 2p
+
+* middle trim code
+Vt0 trim0 0 0
+Vt1 trim1 0 0
+Vt2 trim2 0 0
+Vt3 trim3 0 {vdd}
+
+Xdut avdd 0 sense drx drref phi pd trim0 trim1 trim2 trim3 rst smp run selr selx dapcdc_analog

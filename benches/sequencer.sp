@@ -1,0 +1,36 @@
+* dapcdc bench sequencer: dapcdc_seq in d_cosim with the 32 MHz clock and pins
+* The deck drives start_s.
+
+Vdvdd dvdd 0 {dvdd}
+
+* clock and pins, through 1 kOhm with 1 ns edges
+Vclk clk_s 0 pulse(0 {dvdd} 0 1n 1n 14.625n 31.25n)
+Vrstn rstn_s 0 pwl(0 0 0.5u 0 0.501u {dvdd})
+Vpd pd_s 0 pwl(0 {dvdd} 1u {dvdd} 1.001u 0)
+Rclk clk_s clk 1k
+Rrstn rstn_s rstn 1k
+Rpd pd_s pd_pin 1k
+Rstart start_s start 1k
+Cclk clk 0 5f
+Crstn rstn 0 5f
+Cpd pd_pin 0 5f
+Cstart start 0 5f
+
+* N = 4
+.model to_d adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p)
+.model to_a dac_bridge(out_low=0 out_high={dvdd} t_rise=0.2n t_fall=0.2n)
+.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/dapcdc_seq_cosim.vvp"]
+Ain [clk rstn pd_pin start 0 0 dvdd phi_l] [d_clk d_rstn d_pd d_start d_n2 d_n1 d_n0 d_phi] to_d
+Aseq [d_clk d_rstn d_pd d_start d_n2 d_n1 d_n0 d_phi]
++ [d_pda d_rsta d_smpa d_runa d_selr d_selx d_ready d_done d_err] seq
+Aout [d_pda d_rsta d_smpa d_runa d_selr d_selx d_ready d_done d_err]
++ [pd_l rst_l smp_l run_l selr_l selx_l ready done err] to_a
+
+* kit buffers between the bridges and the analog inputs
+Xbpd pd pd_l dvdd 0 sg13g2_buf_1
+Xbrst rst rst_l dvdd 0 sg13g2_buf_1
+Xbsmp smp smp_l dvdd 0 sg13g2_buf_1
+Xbrun run run_l dvdd 0 sg13g2_buf_1
+Xbselr selr selr_l dvdd 0 sg13g2_buf_1
+Xbselx selx selx_l dvdd 0 sg13g2_buf_1
+Xbphi phi_l phi dvdd 0 sg13g2_buf_1

@@ -1,0 +1,94 @@
+# dapcdc
+
+dapcdc is a period-modulation capacitance-to-digital macro for a low-power
+microcontroller on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -20 to 85 C).
+It reads a MEMS pressure sensor of about 1 pF against an external 2 pF
+reference, powers down between readings and wakes in a fixed 16 us.
+
+A relaxation loop drives the selected capacitor between AVSS and AVDD. Each
+drive step puts AVDD C_sel on the integrator's virtual ground (SENSE), and a
+held 1 uA current removes it again, so every half period lasts about
+AVDD C_sel / I. The sequencer counts N periods of three phases with the 32 MHz
+clock: offset (C_off), reference (C_off + C_ref) and sensor (C_off + C_x). The
+result is M = (T_x - T_0)/(T_ref - T_0) = C_x/C_ref, in which AVDD, the current,
+the comparator delay and every constant per-edge charge cancel.
+
+```
+                 +------------------- dapcdc_analog (AVDD, AVSS) ---------------------+
+ PD ------------>| dapcdc_bias ---ib_isrc--> dapcdc_isrc (sink and source, x4         |
+ TRIM[3:0] ----->|  PMOS beta multiplier      replicas, trim DAC, hold switches,       |
+                 |  on rppd, start-up         cap_cmim hold caps, steering) ---+       |
+                 |                                                             |       |
+ DRX  <----------| dapcdc_capsel <--- phi1 --- dapcdc_phase                    v       |
+ DRREF <---------|  C_off, TG network,          latch, blanking     dapcdc_integrator  |<-- SENSE
+                 |  drivers                     one-shot ^          (inverter, C_int,  |
+                 |                                       |           reset switches)   |
+                 |             dapcdc_comparator --cmp---+<-- vint -----+              |
+                 +-----------------------------------+---------------------------------+
+                      pd rst smp run selref selx     |  phi
+                 +-----------------------------------v---------------------------------+
+ CLK 32 MHz ---->| dapcdc_seq (SystemVerilog): wake timer, phases, counters            |--> READY DONE ERR
+ RST_N, START -->|                                                                     |--> COUNT_OFF/REF/X[19:0]
+ NSEL[2:0] ----->|                                                                     |
+                 +---------------------------------------------------------------------+
+```
+
+The blocks are hand-written SPICE subcircuits in spice/, one a file. The
+sequencer is rtl/dapcdc_seq.sv. Benches are ngspice decks in benches/, and the
+measurements in python/dapcdc.
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet), measured by
+`signoff sim signoff/dapcdc.toml BENCH --corner CORNER` on this tree. The
+corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap wcs) and
+fast (ff, 1.32 V, 85 C, res and cap bcs).
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Dir | Function |
+|---|---|---|
+| AVDD, AVSS | supply | analog supply, 1.08 to 1.32 V |
+| DVDD, DVSS | supply | sequencer supply, same range |
+| SENSE | analog | sense terminals of the sensor and C_ref, held at virtual ground |
+| DRX, DRREF | analog out | drive terminals of the sensor and C_ref |
+| PD | in | power-down, active high, asynchronous |
+| TRIM[3:0] | in | integration current trim, static, code 8 nominal |
+| CLK | in | 32 MHz reference clock |
+| RST_N, START, NSEL[2:0] | in | reset, conversion request, N = 2^(NSEL+1) from 2 to 256 |
+| READY, DONE, ERR | out | awake, counts valid, a phase timed out or ended too early |
+| COUNT_OFF, COUNT_REF, COUNT_X [19:0] | out | clock counts of N periods in each phase |
+
+## Running it
+
+The project needs the `signoff` command of this machine, ngspice with its
+d_cosim code model, Icarus Verilog, Python 3 with numpy and pytest, and the
+IHP SG13G2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS from
+`signoff run` is signed off. SIGNOFF OPEN means that every failure is on the
+pending list, signoff/pending.
+
+One conversion at typical, which prints the three counts and M:
+
+    make convert
+
+Everything that CI runs (tests, then `signoff run` on each configuration in
+signoff/, then the pending list):
+
+    make check
+
+.ci/run installs what is missing and calls `make check`.
+
+## Layout of the tree
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a block, dapcdc_core and dapcdc_analog above them |
+| rtl/ | dapcdc_seq.sv |
+| tb/ | the d_cosim wrapper of the sequencer |
+| benches/ | ngspice decks, one per row group |
+| python/dapcdc/ | measurements and the command benches (trim, inl) |
+| tests/ | pytest tests; tests/faults holds the planted faults |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | the design review and the notes on each design failure |
