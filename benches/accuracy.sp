@@ -5,9 +5,10 @@
 * controls, written as the sequencer would drive them
 * wake 1 to 17 us, then offset, reference and sensor phases, each a 3 us
 * reset and resample followed by a run window long enough for 4 periods
-* of 2 pF plus C_off at the fast corner
+* of 2 pF plus C_off at the slow corner, where the comparator adds about
+* 0.75 us to each half period
 .param t1=1u
-.param r0=20u e0=36u r1=39u e1=79u r2=82u e2=122u
+.param r0=20u e0=40u r1=43u e1=89u r2=92u e2=138u
 .param tsm=31.25n ted=1n
 Vpd pd_s 0 pwl(0 {vdd} {t1} {vdd} {t1+ted} 0)
 Vrst rst_s 0 pwl(0 {vdd} {r0} {vdd} {r0+ted} 0 {e0} 0 {e0+ted} {vdd}
@@ -38,19 +39,21 @@ Xlphi phi_l phi avdd 0 sg13g2_buf_1
 save v(phi) v(run)
 * Each run starts from zero with PD high, as after power-up, because the
 * operating point with the hold switches open does not converge at every corner.
+* The 1 ns step limit keeps the solver from stepping over a comparator decision,
+* which stalled it at the slow corner.
 alterparam cx=0.5p
 reset
-tran 5n 122u uic
+tran 5n 138u 0 1n uic
 wrdata accuracy_0.5p.dat v(phi) v(run)
 destroy all
 alterparam cx=1.0p
 reset
-tran 5n 122u uic
+tran 5n 138u 0 1n uic
 wrdata accuracy_1.0p.dat v(phi) v(run)
 destroy all
 alterparam cx=1.5p
 reset
-tran 5n 122u uic
+tran 5n 138u 0 1n uic
 wrdata accuracy_1.5p.dat v(phi) v(run)
 .endc
 .end

@@ -7,14 +7,12 @@
 Vdd avdd 0 {vdd}
 
 * sensor, 10 pF at each terminal
-Cx drx sense_x {cx}
-Rxs sense_x sense 1
+Cx drx sense {cx}
 Cpx1 drx 0 10p
 Cpx2 sense 0 10p
 
 * reference capacitor, 2 pF at each terminal
-Cref drref sense_r 2p
-Rrs sense_r sense 1
+Cref drref sense 2p
 Cpr1 drref 0 2p
 Cpr2 sense 0 2p
 

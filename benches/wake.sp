@@ -6,7 +6,7 @@
 Vstart start_s 0 0
 
 .control
-save v(pd) v(ready) v(avdd) v(xdut.xbias.degen) v(xdut.xcore.xisrc.sn)
+save v(pd) v(ready) v(avdd) v(dvdd) v(xdut.xbias.degen) v(xdut.xcore.xisrc.sn)
 + v(xdut.xcore.xisrc.sp)
 * from zero: PD is high at the start and falls at 1 us
 tran 5n 60u uic
@@ -19,13 +19,15 @@ let isource = v(avdd) - v(xdut.xcore.xisrc.sp)
 
 let t_pd = -1
 let t_ready = -1
-meas tran t_pd when v(pd)={vdd/2} fall=1
-meas tran t_ready when v(ready)={dvdd/2} rise=1
+let half = vecmax(v(avdd)) / 2
+let dhalf = vecmax(v(dvdd)) / 2
+meas tran t_pd when v(pd)=$&half fall=1
+meas tran t_ready when v(ready)=$&dhalf rise=1
 if t_pd > 0 and t_ready > t_pd
   let wake_us = (t_ready - t_pd) * 1e6
-  meas tran iref_ready find iref at=t_ready
-  meas tran isink_ready find isink at=t_ready
-  meas tran isource_ready find isource at=t_ready
+  meas tran iref_ready find iref at=$&t_ready
+  meas tran isink_ready find isink at=$&t_ready
+  meas tran isource_ready find isource at=$&t_ready
   meas tran iref_final find iref at=59.9u
   meas tran isink_final find isink at=59.9u
   meas tran isource_final find isource at=59.9u

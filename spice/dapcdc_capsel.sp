@@ -2,10 +2,10 @@
 .subckt dapcdc_capsel AVDD AVSS SENSE PHI1 SELREF SELX DRREF DRX
 
 * offset capacitor, always driven
-* 25.8 um square gives 1.00 pF at cap_typ; top plate on SENSE keeps the
-* bottom-plate parasitic on the driven side
-XCoff SENSE droff cap_cmim w=25.8u l=25.8u
-* buf_2 settles 1 pF in a few ns
+* 0.5 pF, half the planned value, to keep the reference phase's step small.
+* Top plate on SENSE keeps the bottom-plate parasitic on the driven side.
+XCoff SENSE droff cap_cmim w=18.2u l=18.2u
+* buf_2 settles 0.5 pF in a few ns
 Xdoff droff PHI1 AVDD AVSS sg13g2_buf_2
 
 * select inverters

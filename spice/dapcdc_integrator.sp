@@ -13,7 +13,9 @@ XCC SENSE pgate cap_cmim w=31.6u l=31.6u
 XMD IB_INT IB_INT AVDD AVDD sg13_lv_pmos w=5u l=0.35u ng=2
 
 * integrating capacitor, bottom plate on the output
-XCINT SENSE VINT cap_cmim w=96.6u l=96.6u
+* 20 pF keeps the largest step (3 pF at 1.32 V, cap bcs) to 0.22 V, so VINT
+* stays off AVSS at the fast corner, where V_X is 0.34 V.
+XCINT SENSE VINT cap_cmim w=115.4u l=115.4u
 
 * reset switches
 * The SENSE switch is long for the same reason. At l=0.5u its threshold is

@@ -14,14 +14,16 @@ XMref pref pref AVDD AVDD sg13_lv_pmos w=12.5u l=1u ng=25
 XMref_sw pref SMP IB_ISRC AVSS sg13_lv_nmos w=1u l=0.13u
 XMref_off pref SMP AVDD AVDD sg13_lv_pmos w=0.3u l=0.13u
 
-* trim DAC into the sink replica, 80 + 2 code fingers against 25
-* The base is 80 rather than 84 fingers because the mirror runs about 4% high
-* (its outputs see a larger VSD than the diode), so code 8 lands near 4 uA.
-XMdac_base rn pref AVDD AVDD sg13_lv_pmos w=40u l=1u ng=80
-XMdac0 dac0 pref AVDD AVDD sg13_lv_pmos w=1u l=1u ng=2
-XMdac1 dac1 pref AVDD AVDD sg13_lv_pmos w=2u l=1u ng=4
-XMdac2 dac2 pref AVDD AVDD sg13_lv_pmos w=4u l=1u ng=8
-XMdac3 dac3 pref AVDD AVDD sg13_lv_pmos w=8u l=1u ng=16
+* trim DAC into the sink replica, 72 + 3 code fingers against 25
+* Steps of 3% span -25% to +22% of code 8, because the reference runs 13% off
+* at the slow and fast corners and mismatch adds up to 10% more. The mirror
+* runs about 4% high (its outputs see a larger VSD than the diode), so code 8
+* (96 fingers) lands near 4 uA.
+XMdac_base rn pref AVDD AVDD sg13_lv_pmos w=36u l=1u ng=72
+XMdac0 dac0 pref AVDD AVDD sg13_lv_pmos w=1.5u l=1u ng=3
+XMdac1 dac1 pref AVDD AVDD sg13_lv_pmos w=3u l=1u ng=6
+XMdac2 dac2 pref AVDD AVDD sg13_lv_pmos w=6u l=1u ng=12
+XMdac3 dac3 pref AVDD AVDD sg13_lv_pmos w=12u l=1u ng=24
 XMbit0 rn trim0b dac0 AVDD sg13_lv_pmos w=0.5u l=0.13u
 XMbit1 rn trim1b dac1 AVDD sg13_lv_pmos w=0.5u l=0.13u
 XMbit2 rn trim2b dac2 AVDD sg13_lv_pmos w=0.5u l=0.13u

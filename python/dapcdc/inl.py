@@ -33,18 +33,19 @@ def deck_text(c_x_pf, header, netlist):
     control = (
         ".control\n"
         "save v(phi) v(run)\n"
-        "tran 5n 122u uic\n"
+        "tran 5n 138u 0 1n uic\n"
         "wrdata inl.dat v(phi) v(run)\n"
         ".endc\n.end\n"
     )
     first, _, rest = head.partition("\n")
+    # the last .param of a name wins, so Cx goes after the bench's own
     return "\n".join([
         first,
         f".include {header}",
         f".include {netlist}",
-        f".param cx={c_x_pf}p",
         rest,
-    ]) + control
+        f".param cx={c_x_pf}p",
+    ]) + "\n" + control
 
 
 def run_case(c_x_pf, folder, root, header, netlist):

@@ -37,6 +37,18 @@ The blocks are hand-written SPICE subcircuits in spice/, one a file. The
 sequencer is rtl/dapcdc_seq.sv. Benches are ngspice decks in benches/, and the
 measurements in python/dapcdc.
 
+The first cut departs from the plan in a few places, each explained in a note
+in doc/notes:
+
+| Block | Plan | As built | Note |
+|---|---|---|---|
+| dapcdc_bias | NMOS beta multiplier | PMOS pair, self-cascode NMOS mirrors | bias-mirror.rst |
+| dapcdc_isrc | sink R_S 115 kOhm, source 300 kOhm, trim 0.84 to 1.14 | 70 kOhm and 200 kOhm, trim -25% to +22% in 3% steps | isrc-first-sizing.rst, isrc-trim-range.rst |
+| dapcdc_integrator | C_int 14 pF | C_int 20 pF, short NMOS for V_X | accuracy-fast-corner.rst, integrator-virtual-ground.rst |
+| dapcdc_comparator | open-loop copy of the integrator inverter | auto-zeroed input | comparator-trip-point.rst |
+| dapcdc_capsel | C_off 1 pF | C_off 0.5 pF | accuracy-fast-corner.rst |
+| dapcdc_seq | replicas off while idle | hold switches closed while idle and in power-down | design review S1 |
+
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), measured by
