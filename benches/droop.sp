@@ -2,7 +2,7 @@
 
 * supply and reference
 Vdd avdd 0 {vdd}
-* The bias block's IB_ISRC output replaces this line.
+* ideal reference, so the figure is the hold's own droop
 Iref ib 0 1u
 
 * SENSE held at the integrator's reset level
