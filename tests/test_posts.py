@@ -1,37 +1,51 @@
 import numpy as np
 
-from dapcdc import accuracy, convert, inl
+from dapcdc import accuracy, convert, inl, runs
+from dapcdc.measure import MeasureError
 from test_measure import write_conversion
-
-
-def write_accuracy_files(folder, t_off=2e-6, t_ref=6e-6):
-    """Phase periods proportional to C_off + C_sel with C_off 1 pF, C_ref 2 pF."""
-    for c_x in accuracy.CASES_PF:
-        t_x = t_off * (1 + c_x)
-        write_conversion(folder / f"accuracy_{c_x:.1f}p.dat", t_off, t_ref, t_x)
 
 
 def figures(text):
     return {name.strip(): float(value) for name, value in
-            (line.split("=") for line in text.splitlines() if "=" in line)}
+            (line.split("=") for line in text.splitlines() if " = " in line)}
 
 
-def test_accuracy_post_reads_known_periods(tmp_path, monkeypatch, capsys):
-    write_accuracy_files(tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def fake_runs(results):
+    def run_cases(cases_pf, workers):
+        assert workers >= 1
+        return [results(c) for c in cases_pf]
+    return run_cases
+
+
+def test_accuracy_reports_the_worst_case(monkeypatch, capsys):
+    # M C_ref off by +3 fF at 0.5 pF, -8 fF at 1.0 pF, 0 at 1.5 pF
+    offsets = {0.5: 3e-15, 1.0: -8e-15, 1.5: 0.0}
+    monkeypatch.setattr(accuracy, "run_cases",
+                        fake_runs(lambda c: ((c * 1e-12 + offsets[c]) / 2e-12, 0, 0)))
     assert accuracy.main() == 0
     out = figures(capsys.readouterr().out)
-    assert out["m_1p0"] == np.float64(out["m_1p0"])
-    assert abs(out["m_1p0"] - 0.5) < 1e-3
-    assert out["error_ff"] < 2.0
+    assert out["error_0p5_ff"] == 3.0 and out["error_1p0_ff"] == 8.0
+    assert out["error_ff"] == 8.0
     assert out["edges_extra"] == 0 and out["edges_missing"] == 0
 
 
-def test_accuracy_post_fails_on_a_missing_file(tmp_path, monkeypatch):
-    write_accuracy_files(tmp_path)
-    (tmp_path / "accuracy_1.0p.dat").unlink()
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def test_accuracy_fails_when_a_run_fails(monkeypatch):
+    def broken(cases_pf, workers):
+        raise MeasureError("ngspice failed")
+    monkeypatch.setattr(accuracy, "run_cases", broken)
     assert accuracy.main() == 1
+
+
+def test_inl_of_a_bowed_converter(monkeypatch, capsys):
+    # 4 fF times u squared over the range gives 2.4 fF from the best-fit line
+    def bowed(c):
+        u = (c - 1.1) / 0.9
+        return ((c * 1e-12 + 4e-15 * u * u) / 2e-12, 0, 1 if c == 2.0 else 0)
+    monkeypatch.setattr(inl, "run_cases", fake_runs(bowed))
+    assert inl.main() == 0
+    out = figures(capsys.readouterr().out)
+    assert abs(out["inl_ff"] - 2.4) < 1e-3
+    assert out["edges_missing"] == 1
 
 
 def test_convert_post_takes_m_from_the_counts(tmp_path, monkeypatch, capsys):
@@ -64,10 +78,10 @@ def test_convert_post_fails_on_err(tmp_path, monkeypatch):
     assert convert.main() == 1
 
 
-def test_inl_deck_is_the_accuracy_deck_for_one_cx():
-    text = inl.deck_text(0.38, "/h/header.spice", "/h/cells.spice")
-    assert text.splitlines()[0].startswith("* dapcdc accuracy")
+def test_conversion_deck_for_one_cx():
+    text = runs.deck_text(0.38, "/h/header.spice", "/h/cells.spice")
+    assert text.splitlines()[0].startswith("* dapcdc conversion")
     assert ".include /h/header.spice" in text and ".include /h/cells.spice" in text
     assert text.rindex(".param cx=0.38p") > text.index(".include benches/dut.sp")
-    assert "alterparam" not in text
+    assert text.index(".param cx=0.38p") < text.index(".control")
     assert text.count("tran 5n 138u 0 1n uic") == 1

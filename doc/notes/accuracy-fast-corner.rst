@@ -3,9 +3,10 @@ Accuracy at the fast corner
 
 The accuracy row (M C_ref within 20 fF of C_x for 0.5, 1.0 and 1.5 pF, N = 4)
 was met at tt from the first whole-loop run, and missed at the fast corner
-(ff, 1.32 V, 85 C, res and cap bcs). Each attempt below was run with
-benches/accuracy.sp through `signoff sim signoff/dapcdc.toml accuracy --corner
-fast`, on the schematic.
+(ff, 1.32 V, 85 C, res and cap bcs). Each attempt below was run through
+`signoff sim signoff/dapcdc.toml accuracy --corner fast`, on the schematic.
+The bench was then a deck of three conversions, benches/accuracy.sp, which is
+now benches/conversion.sp run once a Cx by python/dapcdc/accuracy.py.
 
 Attempt 1: the first converter, with an open-loop comparator. Error 378 fF at
 0.5 pF, with six extra phi1 edges, all at the start of the offset phases. The

@@ -10,5 +10,5 @@ instant. Tighter abstol, chgtol and gmin, itl4=50 and 100, KLU and a stronger
 or slower comparator output stage all stopped within 3 us of it. The run went
 through when the time step was limited to 1 ns (220 s for one conversion,
 Cx = 0.5 pF, schematic), so the solver was stepping over the decision with
-steps of several nanoseconds. benches/accuracy.sp and the inl bench now limit
-the step to 1 ns.
+steps of several nanoseconds. benches/conversion.sp, which the accuracy and
+inl benches run, now limits the step to 1 ns.

@@ -1,4 +1,4 @@
-* dapcdc accuracy: M against Cx/Cref for Cx of 0.5, 1.0 and 1.5 pF at N = 4
+* dapcdc conversion: one conversion at N = 4 with the controls driven by the deck
 
 .include benches/dut.sp
 
@@ -37,23 +37,11 @@ Xlphi phi_l phi avdd 0 sg13g2_buf_1
 
 .control
 save v(phi) v(run)
-* Each run starts from zero with PD high, as after power-up, because the
+* The run starts from zero with PD high, as after power-up, because the
 * operating point with the hold switches open does not converge at every corner.
 * The 1 ns step limit keeps the solver from stepping over a comparator decision,
 * which stalled it at the slow corner.
-alterparam cx=0.5p
-reset
 tran 5n 138u 0 1n uic
-wrdata accuracy_0.5p.dat v(phi) v(run)
-destroy all
-alterparam cx=1.0p
-reset
-tran 5n 138u 0 1n uic
-wrdata accuracy_1.0p.dat v(phi) v(run)
-destroy all
-alterparam cx=1.5p
-reset
-tran 5n 138u 0 1n uic
-wrdata accuracy_1.5p.dat v(phi) v(run)
+wrdata conversion.dat v(phi) v(run)
 .endc
 .end
