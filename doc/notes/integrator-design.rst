@@ -1,7 +1,7 @@
 Integrator design
 =================
 
-The integrator is one complementary inverter with C_int (14 pF cap_cmim, top
+The integrator is one complementary inverter with C_int (20 pF cap_cmim, top
 plate on SENSE, bottom plate on VINT) from its input to its output. The NMOS
 gate is SENSE itself. The PMOS gate (net ``pgate``) is coupled from SENSE
 through a 1.5 pF cap_cmim, so both devices add their g_m and the output
@@ -22,7 +22,7 @@ XMN        nmos 1.2u/0.18u                 V_X above 0.30 V at fast, g_m 63 uS t
 XMP        pmos 37.5u/0.35u, 15 fingers    weak inversion, most of the g_m
 XMD        pmos 5u/0.35u, 2 fingers        diode, 15:2 mirror, about 4 uA in XMP
 XCC        cap_cmim 31.6u x 31.6u          1.5 pF, 95% coupling, start-up slew
-XCINT      cap_cmim 96.6u x 96.6u          14 pF
+XCINT      cap_cmim 115.4u x 115.4u        20 pF, see accuracy-fast-corner.rst
 XSW1       nmos 2u/0.5u, gate RST          SENSE to VINT, 5 kOhm at V_X at slow
 XSW2       pmos 1u/0.13u, gate rst_b       ``pgate`` to IB_INT
 Xinv       sg13g2_inv_1                    makes rst_b
@@ -38,7 +38,9 @@ Results
 All figures are from the schematic. The first five rows come from
 benches/stability.sp through ``signoff sim signoff/dapcdc.toml stability``
 at each corner. The bench sinks an ideal 0.5 uA from IB_INT, so the current
-is not PTAT there.
+is not PTAT there. The table was taken with C_int at 14 pF. With 20 pF the
+same bench gives a worst phase margin of 93.5, 92.8 and 94.4 degrees at tt,
+slow and fast.
 
 =============================  ======  ======  ======
 Figure                         tt      slow    fast

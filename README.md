@@ -56,7 +56,46 @@ Every figure below is from the schematic (no block is drawn yet), measured by
 corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap wcs) and
 fast (ff, 1.32 V, 85 C, res and cap bcs).
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast | Bench | Status |
+|---|---|---|---|---|---|---|
+| accuracy, \|M C_ref - C_x\| at 0.5, 1.0, 1.5 pF, N = 4 | at most 20 fF | 1.93 | 2.30 | 16.65 | accuracy | met |
+| inl, 0.2 to 2.0 pF, N = 4, tt at 1.08 / 1.32 V | at most 4 fF | 1.12 / 0.74 | | | inl | met (stretch 2 fF met too) |
+| function_tt, whole converter with dapcdc_seq, 1 pF | at most 20 fF | 4.88 | | | convert | met |
+| function, the same at every corner | at most 20 fF | 4.88 | 1.33 | 14.74 | convert | met |
+| supply_current, analog, over a conversion | at most 16 uA | 13.23 | | | convert | met |
+| wake_time, PD release to READY | at most 20 us | 16.0 | 16.0 | 16.0 | wake | met |
+| wake_iref, reference at READY against final | at most 1% | 0.00 | 0.00 | 0.00 | wake | met |
+| wake_ihold, held current at READY against final | at most 1% | 0.00 | 0.00 | 0.00 | wake | met |
+| droop, held current over 150 us | at most 0.5% | | | 0.078 | droop | met |
+| trim, after trim at 27 C | at most 5% | 0.86 | 0.87 | 3.75 | trim | met |
+| trim_mismatch, 10 samples | at most 5% | 2.20 (worst) | | | trim | met |
+| trim_untrimmed, code 8 at 27 C (reported) | none | 0.86 | -13.17 | 17.49 | trim | reported |
+| trim_temperature, -20 to 85 C spread (reported) | none | 34.98 | 35.77 | 34.58 | trim | reported |
+| integrator_stability, worst phase margin | at least 60 deg | 93.5 | 92.8 | 94.4 | stability | met |
+| reference_startup, after a supply ramp | at most 20 us | 0.66 | 0.55 | 0.59 | startup | met |
+| integrator_startup, from either rail | at most 10 us | 4.86 | 7.35 | 3.31 | startup | met |
+| pd_current, stretch | at most 0.5 uA | | | 0.44 | pd | met |
+| resolution, model_agreement | 2 fF, 2% | | | | | not built (pending) |
+| logic_bench, logic_reset, flow rows, logic_current | | | | | | not built (pending) |
+
+Every figure in the table is from the schematic, taken from the run of
+.ci/run (`make check`, whole `signoff run`) on a clean clone of this tree on
+2026-12-19. That run took 25 minutes of wall time on 8 cores. The stability
+bench also prints the integrator's g_m beside its phase margin (172, 193 and
+152 uS) and the reset level V_X (0.43, 0.51 and 0.34 V). The trim bench's
+mismatch samples are drawn at tt only. wake_iref and wake_ihold read 0.00
+because the reference settles within 2 us of PD release (startup bench,
+pd_settle_us) and the hold capacitors are sampled until READY, so both are
+final to five digits at 16 us. The sign-off's last line is SIGNOFF OPEN,
+because the rows and parts that are not built yet stand in signoff/pending.
+
+One conversion at N = 4 took 281 s of CPU time in the deck-driven benches
+(one ngspice run of benches/conversion.sp at tt, Cx = 1 pF, timed with
+/usr/bin/time), which limit the time step to 1 ns. The convert bench, whose
+32 MHz clock is in the analog solver, took 466 s at tt in an earlier run of
+the first cut (same timing, before C_int and C_off changed). Both are more than
+the 2 minutes the plan budgeted, so accuracy and inl run their conversions as
+separate single-thread ngspice runs side by side.
 
 ## Pins
 
