@@ -80,7 +80,7 @@ fast (ff, 1.32 V, 85 C, res and cap bcs).
 
 Every figure in the table is from the schematic, taken from the run of
 .ci/run (`make check`, whole `signoff run`) on a clean clone of this tree on
-2026-12-19. That run took 25 minutes of wall time on 8 cores. The stability
+2026-12-19. That run took 1,543 s (26 minutes) of wall time on 8 cores. The stability
 bench also prints the integrator's g_m beside its phase margin (172, 193 and
 152 uS) and the reset level V_X (0.43, 0.51 and 0.34 V). The trim bench's
 mismatch samples are drawn at tt only. wake_iref and wake_ihold read 0.00
