@@ -50,7 +50,10 @@ now a 1 um transmission gate, and both dump switches are 1 um NMOS.
 Figures after the fixes
 -----------------------
 
-All from the schematic.
+All from the schematic, through `signoff sim` of benches/droop.sp and
+python/dapcdc/trim.py, with the ideal 1 uA reference and the first trim DAC
+(2% steps). The trim bench now takes IB_ISRC from dapcdc_bias and the DAC
+steps 3% (isrc-trim-range.rst), so the README's trim figures differ.
 
 =========================================  ========  ======  ======
 Figure (bench)                             tt        slow    fast
