@@ -1,11 +1,9 @@
 * dapcdc_analog: the analog macro
-.include dapcdc_core.sp
-
 .subckt dapcdc_analog AVDD AVSS SENSE DRX DRREF PHI PD TRIM0 TRIM1 TRIM2 TRIM3
 + RST SMP RUN SELREF SELX
 Xbias AVDD AVSS PD ib_isrc ib_int ib_cmp ib_phase dapcdc_bias
-Xcore AVDD AVSS SENSE vint phi1 phi2 SMP RST TRIM0 TRIM1 TRIM2 TRIM3 ib_isrc ib_int
-+ dapcdc_core
+Xcore AVDD AVSS SENSE SENSE vint phi1 phi2 SMP RST PD TRIM0 TRIM1 TRIM2 TRIM3 ib_isrc
++ ib_int dapcdc_core
 Xcmp AVDD AVSS vint RST cmp ib_cmp dapcdc_comparator
 Xphase AVDD AVSS cmp RUN ib_phase phi1 phi2 dapcdc_phase
 Xsel AVDD AVSS SENSE phi1 SELREF SELX DRREF DRX dapcdc_capsel

@@ -24,7 +24,4 @@ Xinv rst_b RST AVDD AVSS sg13g2_inv_1
 XSW1 SENSE RST VINT AVSS sg13_lv_nmos w=2u l=0.5u ng=1
 XSW2 pgate rst_b IB_INT AVDD sg13_lv_pmos w=1u l=0.13u ng=1
 
-* wire load estimate
-Cw_pgate pgate AVSS 5f
-Cw_rst_b rst_b AVSS 2f
 .ends dapcdc_integrator

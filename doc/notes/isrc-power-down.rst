@@ -21,9 +21,16 @@ because their leakage is only a few pA. With SMP high they discharge through
 the unpowered replicas, but only logarithmically (a diode-connected device
 discharging its own gate).
 
-The block has no power-down input, and while holding it cannot tell a missing
-reference from a normal hold, since the reference path is cut with SMP low. A
-fix needs either a pd input that opens the main sources' series switches (the
-sink already has one, XMsink_sw, whose gate is tied to AVDD), or a reference
-that keeps flowing during hold so that its absence can be detected. Both change
-the interface or the supply budget, so they are left to the lead.
+The block had no power-down input, and while holding it could not tell a
+missing reference from a normal hold.
+
+Fix
+---
+
+dapcdc_isrc now has a PD input. PD opens the main sources' series switches:
+the sink's XMsink_sw, whose gate was tied to AVDD, now takes pd_b, and the
+source gained XMsrc_sw between AVDD and its degeneration, with a matching
+four-times switch in the source replica. PD also parks the replica nodes, so
+the held gates follow through the hold switches (isrc-park-leakage.rst). The
+pd bench now reads the current 20 us after PD rises, and the wake bench still
+meets its rows at every corner (README results).
