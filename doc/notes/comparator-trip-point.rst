@@ -18,3 +18,6 @@ showed two extra phi1 edges at the start of each offset phase and an error of
 The comparator now has an auto-zeroed input. A 0.5 pF capacitor couples VINT
 to the first stage, whose input is shorted to its output during reset, so the
 capacitor stores the difference between V_X and the stage's own trip point.
+The switch that makes that short, and the first stage behind it, were later
+changed so that the stored difference does not leak away at the fast corner
+(see Comparator auto-zero leaking at the fast corner).
