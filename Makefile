@@ -4,25 +4,33 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 
+PDK_ROOT ?= /opt/pdk
+KIT = $(PDK_ROOT)/ihp-sg13g2
+
 SEQ_SOURCES = rtl/dapcdc_seq.sv
 COSIM = build/sim/dapcdc_seq_cosim.vvp
+BENCH_CTL = build/sim/dapcdc_bench_ctl.vvp
 
-.PHONY: all rtl test signoff check convert clean
+.PHONY: all rtl test signoff check convert clean droop-leakage reference-noise crossed mismatch long-conversion
 
 all: rtl
 
-rtl: $(COSIM)
+rtl: $(COSIM) $(BENCH_CTL)
 
 $(COSIM): tb/dapcdc_seq_cosim.sv $(SEQ_SOURCES)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ -s dapcdc_seq_cosim $^
+
+$(BENCH_CTL): tb/dapcdc_bench_ctl.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ -s dapcdc_bench_ctl $^
 
 test: all
 	$(PYTHON) -m pytest -q
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: all
+signoff: all layout
 	@for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
@@ -36,5 +44,60 @@ check: test
 convert: all
 	$(SIGNOFF) sim signoff/dapcdc.toml convert --corner tt
 
+# drawn core; the kit's PCells need the Python that carries the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+.PHONY: layout layout-png
+
+layout:
+	mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/dapcdc_core.py build/gds/dapcdc_core.gds
+
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/dapcdc_core_png.py build/gds/dapcdc_core.gds doc/dapcdc_core_layout.png
+
 clean:
 	rm -rf build
+
+# kit models and cells for the decks that run outside sign-off
+build/diag/.spiceinit:
+	mkdir -p build/diag
+	printf 'set num_threads=1\nset ng_nomodcheck\nsetcs sourcepath = ( $$sourcepath %s %s )\n' \
+	    $(KIT)/libs.tech/ngspice/models $(KIT)/libs.ref/sg13g2_stdcell/spice > build/diag/.spiceinit
+	for model in psp103 psp103_nqs r3_cmc mosvar; do \
+	    echo "osdi $(KIT)/libs.tech/ngspice/osdi/$$model.osdi" >> build/diag/.spiceinit; \
+	done
+
+# hold-node leakage by device, schematic at the fast corner
+droop-leakage: build/diag/.spiceinit
+	cp benches/droop_leakage.sp build/diag/
+	cd build/diag && ngspice -b droop_leakage.sp | tee droop_leakage.log | grep -E '_pa =|_uv ='
+
+# reference noise frozen at a resample, schematic at the slow corner
+reference-noise: build/diag/.spiceinit
+	cp benches/isrc_noise.sp build/diag/
+	cd build/diag && ngspice -b isrc_noise.sp > isrc_noise.log 2>&1 || (tail -20 isrc_noise.log; exit 1)
+	cd build/diag && env PYTHONPATH=$(CURDIR)/python $(PYTHON) -m dapcdc.frozen isrc_noise.dat
+
+# records outside CI (records/dapcdc_records.toml); each run has its own folder
+RECORDS = records/dapcdc_records.toml
+JOBS ?= 4
+CROSSED = slow_cold_high fast_hot_low slow_fast_passives fast_slow_passives sf fs
+SHORT_BENCHES = trim droop margins stability startup comparator single
+
+define record
+	@mkdir -p build/records
+	@printf '%s\n' $(1) | xargs -P $(JOBS) -I{} sh -c \
+	    '$(SIGNOFF) sim $(RECORDS) $$(echo {} | cut -d: -f1) --corner $$(echo {} | cut -d: -f2) \
+	     $(2) --out build/records/$$(echo {} | tr : _) > build/records/$$(echo {} | tr : _).log 2>&1; \
+	     tail -n 12 build/records/$$(echo {} | tr : _).log | grep -E "^row|^[a-z]+ [a-z_]+:"'
+endef
+
+crossed: all layout
+	$(call record,$(foreach c,$(CROSSED),$(foreach b,$(SHORT_BENCHES),$(b):$(c))),--samples 0)
+
+mismatch: all layout
+	$(call record,trim:slow trim:fast single:tt single:fast,)
+
+long-conversion: all layout
+	$(call record,long:fast,)

@@ -1,6 +1,7 @@
 * dapcdc convert: whole converter with the sequencer, Cx = 1.0 pF, N = 4
 
 .include benches/dut.sp
+Cx drx sense 1p
 .include benches/sequencer.sp
 
 Vstart start_s 0 pwl(0 0 18u 0 18.001u {dvdd} 18.2u {dvdd} 18.201u 0)
@@ -8,8 +9,10 @@ Vstart start_s 0 pwl(0 0 18u 0 18.001u {dvdd} 18.2u {dvdd} 18.201u 0)
 .control
 save v(phi) v(run) v(start) v(done) i(vdd)
 * The sequencer's outputs are not known at the operating point, which then
-* leaves the held gates floating. The run starts from zero with PD high instead.
-tran 5n 110u uic
+* leaves the held gates floating. The run starts from zero with PD high instead,
+* and stops at DONE.
+stop when v(done) > 0.5
+tran 5n 200u 0 20n uic
 wrdata convert.dat v(phi) v(run) v(start) v(done) i(vdd)
 .endc
 .end

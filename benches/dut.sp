@@ -1,13 +1,11 @@
 * dapcdc bench load: the macro with its sensor, reference capacitor and trim
 
 .include spice/dapcdc_analog.sp
-.param cx=1p
 
 * supply
 Vdd avdd 0 {vdd}
 
-* sensor, 10 pF at each terminal
-Cx drx sense {cx}
+* sensor, 10 pF at each terminal (the deck adds the sensor's own capacitance)
 Cpx1 drx 0 10p
 Cpx2 sense 0 10p
 

@@ -25,21 +25,24 @@ XMload_int_wake int_wake int_wake avdd_wake avdd_wake sg13_lv_pmos w=2u l=2u
 XMload_cmp_wake cmp_wake cmp_wake avdd_wake avdd_wake sg13_lv_pmos w=1u l=2u
 XMload_phase_wake phase_wake phase_wake avdd_wake avdd_wake sg13_lv_pmos w=1u l=2u
 
-* integrator in reset from either rail, with its own reference
+* core's integrator in reset from either rail, with its own reference; the
+* current sources sit on SENSE, sampling and steered to their dump nodes
 Vint int_supply 0 {vdd}
 Vrst_int rst_int 0 {vdd}
 Vpd_int pd_int 0 0
 Xbias_lo int_supply 0 pd_int isrc_lo ib_lo cmp_lo phase_lo dapcdc_bias
-Xint_lo int_supply 0 sense_lo vint_lo rst_int ib_lo dapcdc_integrator
+Xcore_lo int_supply 0 sense_lo sense_lo vint_lo 0 0 rst_int rst_int pd_int 0 0 0 rst_int
++ isrc_lo ib_lo dapcdc_core
 Cin_lo sense_lo 0 16p
 Xbias_hi int_supply 0 pd_int isrc_hi ib_hi cmp_hi phase_hi dapcdc_bias
-Xint_hi int_supply 0 sense_hi vint_hi rst_int ib_hi dapcdc_integrator
+Xcore_hi int_supply 0 sense_hi sense_hi vint_hi 0 0 rst_int rst_int pd_int 0 0 0 rst_int
++ isrc_hi ib_hi dapcdc_core
 Cin_hi sense_hi 0 16p
 .ic v(sense_lo)=0 v(vint_lo)=0 v(sense_hi)={vdd} v(vint_hi)={vdd}
 
 .control
 save i(Vmeas_ramp) i(Vmeas_wake) v(sense_lo) v(sense_hi)
-tran 10n 60u
+tran 10n 60u 0 1u
 
 * final values at 60 us
 meas tran ifinal_ramp find i(Vmeas_ramp) at=60u

@@ -1,21 +1,23 @@
 * dapcdc wake: PD release to READY, the reference starting from zero
 
 .include benches/dut.sp
+Cx drx sense 1p
 .include benches/sequencer.sp
 
 Vstart start_s 0 0
 
 .control
-save v(pd) v(ready) v(avdd) v(dvdd) v(xdut.xbias.degen) v(xdut.xcore.xisrc.sn)
-+ v(xdut.xcore.xisrc.sp)
+save v(pd) v(ready) v(avdd) v(dvdd) v(xdut.xbias.degen) v(xdut.xcore.xisrc_sn)
++ v(xdut.xcore.xisrc_sp)
 * from zero: PD is high at the start and falls at 1 us
-tran 5n 60u uic
+tran 5n 60u 0 20n uic
 
 * the reference current is the drop across its resistor, and each held
-* current the drop across its degeneration
+* current the drop across its degeneration; the core is drawn, so its nets go
+* by their extracted names
 let iref = v(avdd) - v(xdut.xbias.degen)
-let isink = v(xdut.xcore.xisrc.sn)
-let isource = v(avdd) - v(xdut.xcore.xisrc.sp)
+let isink = v(xdut.xcore.xisrc_sn)
+let isource = v(avdd) - v(xdut.xcore.xisrc_sp)
 
 let t_pd = -1
 let t_ready = -1

@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who had only the
 specification and the plan and worked concrete cases by hand (R1 to R9). A
-second reading of the plan added two cases (S1, S2). Each finding is kept here
-with the run or test that covers it. An open item is on the pending list,
-signoff/pending.
+second reading of the plan added two cases (S1, S2). After the first cut
+landed, its netlists, benches and results were read as at a design review
+(C1 to C10), and the changed plan for the drawn core and the model was read
+again (D1 to D4). Each finding is kept here with the run or test that covers
+it. An open item is on the pending list, signoff/pending. D1, D3 and C9 concern
+the model and the sequencer, which are not built yet, and are on that list.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +27,7 @@ signoff/pending.
    * - R2
      - The hold capacitors cannot settle through a degenerated diode replica within the wake-up time, so the three phases run at different currents.
      - serious
-     - Replicas four times the main device with a quarter of its R_S, on only while sampling. Each phase resamples for 3 us.
+     - Replicas four times the main device with a quarter of its R_S, on only while sampling. Each phase resamples for 3 us. The DAC reference now stays on while holding, because its recovery left 0.07% after a 27 us hold (isrc-reference-recovery.rst).
      - wake at every corner (wake_time, wake_iref, wake_ihold), the slow corner with cap wcs
    * - R3
      - An NMOS-only inverter at 4 uA cannot reach 130 uS.
@@ -35,17 +38,17 @@ signoff/pending.
      - The sink's compliance margin at the fast corner is 16 mV with 150 kOhm.
      - moderate
      - Sink R_S is 70 kOhm. The integrator's NMOS is short, which keeps V_X above 0.30 V.
-     - stability prints vx_v at every corner. The sources' own margins are not printed by a bench yet (open).
+     - margins at every corner (see C6), stability prints vx_v
    * - R5
      - The droop budget ignored the gate tunnelling of the held devices.
      - serious
-     - The sourcing device has L = 1 um, and the hold leakage is printed by source.
-     - droop at the fast corner prints leak_gn_* and leak_gp_* (gate, switch, junction)
+     - The sourcing device has L = 1 um. No park device sits on a hold node (isrc-park-leakage.rst).
+     - droop at the fast corner on the extracted core, in both configurations; make droop-leakage prints the leakage by device (schematic)
    * - R6
      - The inl bench as one process runs too long for CI.
      - moderate
-     - inl is a command bench with one ngspice run a Cx, four at once. Faults aim at short rows.
-     - README results table (CPU time of one conversion, CI wall time)
+     - Superseded by C7: each conversion bench is one single-thread ngspice run.
+     - README (CPU time of CI and of one conversion)
    * - R7
      - A kit inverter after the comparator sits at mid-rail in reset and draws crowbar current.
      - moderate
@@ -54,7 +57,7 @@ signoff/pending.
    * - R8
      - The noise budget missed the sampled reference and the reset sample.
      - moderate
-     - Both are in the budget, and the model must draw them.
+     - Both are in the budget. The sampled reference is settled by C5. The model must draw both.
      - resolution (open, the model is not built)
    * - R9
      - A chattering loop or a lost edge reads as a valid count.
@@ -65,9 +68,59 @@ signoff/pending.
      - A START after a long idle wait converts with hold capacitors that leaked for milliseconds, and the 3 us resample is too short to recover.
      - serious
      - dapcdc_seq keeps the hold switches closed and the replicas on while idle and in power-down, so the held gates are refreshed until a phase starts.
-     - convert starts 1 us after READY. A run after a long idle wait is not built (open).
+     - convert starts 1 us after READY. A run after a long idle wait is not built (open, idle_start).
    * - S2
-     - Reference noise frozen at each resample is not averaged by N and may exceed its 0.5 fF share (about 1.5 fF at 1 pF and 2.5 fF at 2 pF).
+     - Reference noise frozen at each resample is not averaged by N.
      - serious
-     - Not fixed in the circuit yet. The model must draw this error once per phase and be judged at Cx = 2 pF.
+     - Settled by C5 and D2.
      - resolution (open, the model is not built)
+   * - C1
+     - droop, stability and trim fed the current sources or the integrator from ideal currents and held SENSE at an ideal 0.45 V, so the figures missed the reference's spread and the real V_X of each corner.
+     - serious
+     - Every bench takes its bias from dapcdc_bias, and holds dapcdc_core with its own integrator in reset on SENSE. The held current is read by a 0 V source between IOUT and SENSE, which dapcdc_core keeps apart for that reason (the level above joins them).
+     - droop, trim, stability, margins and startup at their corners
+   * - C2
+     - dapcdc_isrc had no power-down, and pd_current was read 200 us after PD while the held gates still discharged.
+     - serious
+     - PD input: the main sources' series switches open, and the replica nodes are parked, so the held gates follow through the hold switches (isrc-power-down.rst). pd_current is read 20 us after PD rises.
+     - pd at fast; wake at every corner
+   * - C3
+     - The comparator's auto-zeroed node drifted about a hundred times faster than planned at the fast corner, through the off auto-zero switch, and accuracy there was 16.7 fF against 20 fF.
+     - serious
+     - See the comparator notes (comparator-leakage.rst).
+     - accuracy and convert at every corner; comparator drift bench
+   * - C10
+     - The same drift would move the trip point by about 0.8 V over a reference phase at N = 64, which no bench ran.
+     - serious
+     - A comparator bench prints the trip point's drift over 1.5 ms at every corner. One conversion at N = 64 at fast is a make target (make long-conversion), run once and recorded.
+     - comparator bench in CI; the recorded N = 64 run (README)
+   * - C4
+     - The source ran about 4% above the sink at fast because the NMOS copy's drain sat on the source replica's gate, so the trimmed current was 3.75% from 1 uA.
+     - moderate
+     - The copy has a cascode whose gate is one V_GS above rn, so its drain sits at the replica's level (isrc-copy-cascode.rst).
+     - trim at every corner; make mismatch (10 samples at slow and fast, recorded)
+   * - C5, D2
+     - The reference noise frozen at each resample decides the hold capacitors. From .noise in the sampling state at the slow corner (schematic, benches/isrc_noise.sp), one draw a phase at N = 64 gives 1.9 fF at Cx = 1 pF and 3.4 fF at 2 pF. Most of it comes from the reference and the DAC's own diode, much of it flicker noise between 1 and 100 kHz.
+     - serious
+     - Hold capacitance and degeneration cannot reach 1 fF within the area and the wake-up, and a filtered DAC gate line needs megohms that leak. The sequence is changed instead: each phase at N = 8 or more is split into sub-phases of four periods, interleaved offset, reference and sensor, each with a fresh sample. With the same spectrum that gives 0.29 fF at 1 pF and 0.67 fF at 2 pF at N = 64, for a conversion 10% longer. The hold capacitors stay as drawn. The sub-phases are part of the sequencer's completion, and the model must draw one error a sub-phase (reference_noise stays open).
+     - make reference-noise (recorded in doc/notes/reference-noise.rst); resolution, open
+   * - C6
+     - No bench showed the sources' compliance (R4).
+     - moderate
+     - benches/margins.sp prints each main source's current change for IOUT 50 mV either side of V_X.
+     - margins at every corner (README)
+   * - C7
+     - One conversion cost 281 to 1,400 s of CPU, and CI ran 34 of them, 20 ngspice processes at once on 8 cores.
+     - moderate
+     - One bench-controlled deck a bench and corner, sharing the offset and reference phases among its sensor values, run windows that end on the loop's own edges, no 1 ns step limit, and the sequencer's clock in the event domain (bench-solver-cost.rst).
+     - README (CPU time of one conversion and of CI, as a ratio)
+   * - C8
+     - The replica and copy resistors were m=4 instances, which share one mismatch draw.
+     - minor
+     - Four instances each, as drawn.
+     - trim_mismatch; make mismatch
+   * - D4
+     - The extracted core is flat, so benches that held the isrc or the integrator, or reached a net by hierarchy, would run the schematic or stop.
+     - moderate
+     - dapcdc_core is a listed leaf with its layout in signoff/dapcdc.toml, and every bench holds it. gn, gp, sn, sp and pgate are labelled in the layout. The droop deck's device probes moved to a schematic-only diagnostic (make droop-leakage).
+     - each bench's cells.spice holds the extracted core; dapcdc_core configuration (DRC, LVS, droop)

@@ -3,7 +3,7 @@ import pytest
 
 from dapcdc.measure import (
     MeasureError, average, conversion, crossings, edge_faults, error_ff, inl_ff,
-    phase_time, ratio, read_figures, read_wrdata,
+    phase_time, phase_times, ratio, read_figures, read_wrdata,
 )
 
 
@@ -134,3 +134,28 @@ def test_read_figures_needs_every_name_as_a_number(tmp_path):
     log.write_text("count_off = 3O1\n")
     with pytest.raises(MeasureError):
         read_figures(log, ("count_off",))
+
+
+def test_phase_times_reads_every_window_in_order(tmp_path):
+    path = tmp_path / "row.dat"
+    step = 2e-9
+    time = np.arange(0.0, 200e-6, step)
+    phi = np.zeros_like(time)
+    run = np.zeros_like(time)
+    start = 2e-6
+    periods = (2e-6, 6e-6, 3e-6, 4e-6, 5e-6)
+    for period in periods:
+        end = start + 4.5 * period
+        run[(time >= start) & (time < end)] = 1.2
+        phase = (time - start - step) % period
+        phi[(time > start) & (time < end) & (phase < period / 2)] = 1.2
+        start = end + 3e-6
+    np.savetxt(path, np.column_stack([time, phi, time, run]))
+    t, wave = read_wrdata(path, ("phi", "run"))
+    times, extra, missing = phase_times(t, wave["phi"], wave["run"], 4)
+    assert times == pytest.approx([4 * p for p in periods], abs=1e-8)
+    assert (extra, missing) == (0, 0)
+    with pytest.raises(MeasureError):
+        conversion(t, wave["phi"], wave["run"], 4)
+    with pytest.raises(MeasureError):
+        phase_times(t, np.zeros_like(t), np.zeros_like(t), 4)

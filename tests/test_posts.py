@@ -1,4 +1,5 @@
 import numpy as np
+import pytest
 
 from dapcdc import accuracy, convert, inl, runs
 from dapcdc.measure import MeasureError
@@ -10,18 +11,18 @@ def figures(text):
             (line.split("=") for line in text.splitlines() if " = " in line)}
 
 
-def fake_runs(results):
-    def run_cases(cases_pf, workers):
-        assert workers >= 1
-        return [results(c) for c in cases_pf]
-    return run_cases
+def fake_row(m_of, extra=0, missing=0):
+    def run_row(cases_pf, folder, **options):
+        return [m_of(c) for c in cases_pf], extra, missing
+    return run_row
 
 
 def test_accuracy_reports_the_worst_case(monkeypatch, capsys):
     # M C_ref off by +3 fF at 0.5 pF, -8 fF at 1.0 pF, 0 at 1.5 pF
     offsets = {0.5: 3e-15, 1.0: -8e-15, 1.5: 0.0}
-    monkeypatch.setattr(accuracy, "run_cases",
-                        fake_runs(lambda c: ((c * 1e-12 + offsets[c]) / 2e-12, 0, 0)))
+    monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
+    monkeypatch.setattr(accuracy, "run_row",
+                        fake_row(lambda c: (c * 1e-12 + offsets[c]) / 2e-12))
     assert accuracy.main() == 0
     out = figures(capsys.readouterr().out)
     assert out["error_0p5_ff"] == 3.0 and out["error_1p0_ff"] == 8.0
@@ -30,9 +31,10 @@ def test_accuracy_reports_the_worst_case(monkeypatch, capsys):
 
 
 def test_accuracy_fails_when_a_run_fails(monkeypatch):
-    def broken(cases_pf, workers):
+    def broken(cases_pf, folder):
         raise MeasureError("ngspice failed")
-    monkeypatch.setattr(accuracy, "run_cases", broken)
+    monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
+    monkeypatch.setattr(accuracy, "run_row", broken)
     assert accuracy.main() == 1
 
 
@@ -40,8 +42,9 @@ def test_inl_of_a_bowed_converter(monkeypatch, capsys):
     # 4 fF times u squared over the range gives 2.4 fF from the best-fit line
     def bowed(c):
         u = (c - 1.1) / 0.9
-        return ((c * 1e-12 + 4e-15 * u * u) / 2e-12, 0, 1 if c == 2.0 else 0)
-    monkeypatch.setattr(inl, "run_cases", fake_runs(bowed))
+        return (c * 1e-12 + 4e-15 * u * u) / 2e-12
+    monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
+    monkeypatch.setattr(inl, "run_row", fake_row(bowed, missing=1))
     assert inl.main() == 0
     out = figures(capsys.readouterr().out)
     assert abs(out["inl_ff"] - 2.4) < 1e-3
@@ -78,10 +81,22 @@ def test_convert_post_fails_on_err(tmp_path, monkeypatch):
     assert convert.main() == 1
 
 
-def test_conversion_deck_for_one_cx():
-    text = runs.deck_text(0.38, "/h/header.spice", "/h/cells.spice")
+def test_conversion_deck_for_a_row_of_sensors():
+    text = runs.deck_text((0.2, 0.38, 0.56), "/h/header.spice", "/h/cells.spice", "/p", 1)
     assert text.splitlines()[0].startswith("* dapcdc conversion")
     assert ".include /h/header.spice" in text and ".include /h/cells.spice" in text
-    assert text.rindex(".param cx=0.38p") > text.index(".include benches/dut.sp")
-    assert text.index(".param cx=0.38p") < text.index(".control")
-    assert text.count("tran 5n 138u 0 1n uic") == 1
+    assert text.rindex(".param cx_first=0.2p cx_step=0.18p") > text.index(".include benches/dut.sp")
+    assert text.index(".param cx_first=0.2p") < text.index(".control")
+    assert '"/p/build/sim/dapcdc_bench_ctl.vvp"' in text
+    assert '"+periods=4"' in text and '"+sensors=3"' in text
+    assert ".csparam maxstep=1n" in text and "$ROOT" not in text
+    assert '"+shared=0"' in text
+    assert '"+shared=1"' in runs.deck_text((0.2, 0.38), "/h", "/c", "/p", 1, shared=True)
+
+
+def test_sensor_row_needs_even_rising_steps():
+    assert runs.sensor_row((0.5, 1.0, 1.5)) == (0.5, 0.5)
+    assert runs.sensor_row((1.0,))[0] == 1.0
+    for bad in ((0.5, 1.0, 1.6), (1.5, 1.0, 0.5), (), tuple(0.1 * k for k in range(1, 18))):
+        with pytest.raises(MeasureError):
+            runs.sensor_row(bad)

@@ -154,17 +154,16 @@ def read_figures(path, names):
     return found
 
 
-def conversion(time, phi, run, periods):
-    """Phase times of the offset, reference and sensor phases of one conversion.
+def phase_times(time, phi, run, periods):
+    """Phase times of every run window, from phi1 edge times.
 
-    The three run windows are read from the run control, and each phase time
-    is taken from phi1 edge times. Returns the three times and the total
-    count of extra and missing phi1 edges.
+    The run windows are read from the run control. Returns the times in
+    window order and the total count of extra and missing phi1 edges.
     """
     level = (np.max(run) + np.min(run)) / 2
     windows = run_windows(time, run, level)
-    if len(windows) != 3:
-        raise MeasureError(f"{len(windows)} run windows, 3 expected")
+    if not windows:
+        raise MeasureError("no run window")
     rises = crossings(time, phi, level, rising=True)
     times, extra, missing = [], 0, 0
     for start, end in windows:
@@ -172,4 +171,12 @@ def conversion(time, phi, run, periods):
         times.append(duration)
         extra += more
         missing += fewer
+    return times, extra, missing
+
+
+def conversion(time, phi, run, periods):
+    """Phase times of the offset, reference and sensor phases of one conversion."""
+    times, extra, missing = phase_times(time, phi, run, periods)
+    if len(times) != 3:
+        raise MeasureError(f"{len(times)} run windows, 3 expected")
     return times, extra, missing

@@ -1,4 +1,5 @@
-"""Trim search for dapcdc_isrc: best code at 27 C, then its spread over temperature."""
+"""Trim search for the held currents of dapcdc_core: best code at 27 C, then its spread over
+temperature."""
 
 import math
 import os
@@ -8,68 +9,64 @@ import sys
 from pathlib import Path
 
 TARGET_A = 1e-6
-SENSE_V = 0.45
 SEARCH_TEMP = 27
-TEMPS = (-20, 0, 27, 50, 85)
+TEMPS = (-20, 27, 85)
 CODES = range(16)
 MIDDLE_CODE = 8
 
-# IB_ISRC comes from the bias block, so the search trims its spread too.
-REFERENCE = "Xbias avdd 0 0 ib ib_int ib_cmp ib_phase dapcdc_bias"
-
-DECK = """* dapcdc_isrc trim search
+# IB_ISRC and IB_INT come from the bias block, so the search trims the
+# reference's spread too. The core's own integrator, in reset, holds SENSE at
+# V_X, and the held current is read between IOUT and SENSE.
+DECK = """* dapcdc trim search
 .include {header}
 .include {netlist}
 Vdd avdd 0 {{vdd}}
-Vsense sense 0 {sense}
 Vphi1 phi1 0 0
 Vphi2 phi2 0 0
 Vsmp smp 0 {{vdd}}
-Vtrim0 trim0 0 0
-Vtrim1 trim1 0 0
-Vtrim2 trim2 0 0
-Vtrim3 trim3 0 0
-{reference}
-Xisrc avdd 0 sense phi1 phi2 smp trim0 trim1 trim2 trim3 ib dapcdc_isrc
+Vrst rst 0 {{vdd}}
+Vcode code 0 0
+Btrim0 trim0 0 V = {{vdd}} * (floor(v(code) + 0.5) - 2 * floor(v(code) / 2 + 0.25))
+Btrim1 trim1 0 V = {{vdd}} * (floor(v(code) / 2 + 0.25) - 2 * floor(v(code) / 4 + 0.125))
+Btrim2 trim2 0 V = {{vdd}} * (floor(v(code) / 4 + 0.125) - 2 * floor(v(code) / 8 + 0.0625))
+Btrim3 trim3 0 V = {{vdd}} * (floor(v(code) / 8 + 0.0625) - 2 * floor(v(code) / 16 + 0.03125))
+Xbias avdd 0 0 ib_isrc ib_int ib_cmp ib_phase dapcdc_bias
+XMload_cmp ib_cmp ib_cmp avdd avdd sg13_lv_pmos w=2u l=1u
+XMload_phase ib_phase ib_phase avdd avdd sg13_lv_pmos w=1u l=2u
+Xcore avdd 0 iout sense vint phi1 phi2 smp rst 0 trim0 trim1 trim2 trim3 ib_isrc ib_int
++ dapcdc_core
+Vmeas iout sense 0
+Csense sense 0 16p
 .control
 {steps}
 .endc
 .end
 """
 
-RESULT = re.compile(r"^result (sink|source) (-?\d+) (\d+) (\S+)\s*$", re.M)
+RESULT = re.compile(r'^"?result (sink|source) (-?\d+) ([^"\n]*)"?\s*$', re.M)
 
 
-def code_steps(code, temp, vdd):
-    """Control lines that set one code and print the sink and source currents."""
-    lines = [f"* code {code} at {temp} C"]
-    for bit in range(4):
-        level = vdd if code >> bit & 1 else 0
-        lines.append(f"alter vtrim{bit} dc={level}")
-    for side, phi1, phi2, sign in (("sink", vdd, 0, "-"), ("source", 0, vdd, "")):
-        lines += [
-            f"alter vphi1 dc={phi1}",
-            f"alter vphi2 dc={phi2}",
-            "op",
-            f"let current = {sign}i(vsense)",
-            f'echo "result {side} {temp} {code} $&current"',
-        ]
-    return lines
+def write_deck(folder, vdd, temps):
+    """Write the deck that sweeps the 16 codes for each side at each temperature.
 
-
-def write_deck(folder, vdd):
-    """Write the deck that runs every code at every temperature."""
+    The trim pins follow the bits of the swept source vcode, so each code
+    starts from the operating point of the one before.
+    """
     steps = []
-    for temp in TEMPS:
+    for temp in temps:
         steps.append(f"option temp={temp}")
-        for code in CODES:
-            steps += code_steps(code, temp, vdd)
+        for side, phi1, phi2, sign in (("sink", vdd, 0, "-"), ("source", 0, vdd, "")):
+            steps += [
+                f"alter vphi1 dc={phi1}",
+                f"alter vphi2 dc={phi2}",
+                f"dc vcode 0 {len(CODES) - 1} 1",
+                f"let current = {sign}i(vmeas)",
+                f'echo "result {side} {temp} $&current"',
+            ]
     deck = folder / "trim.sp"
     deck.write_text(DECK.format(
         header=os.environ["SIGNOFF_HEADER"],
         netlist=os.environ["SIGNOFF_NETLIST"],
-        sense=SENSE_V,
-        reference=REFERENCE,
         steps="\n".join(steps),
     ))
     return deck
@@ -96,15 +93,19 @@ def run_ngspice(folder, deck):
     return output
 
 
-def parse_currents(output):
+def parse_currents(output, temps):
     """Map (side, temp, code) to the current in amperes; stop if any is missing or bad."""
     currents = {}
-    for side, temp, code, value in RESULT.findall(output):
-        current = float(value)
-        if not math.isfinite(current) or current <= 0:
-            sys.exit(f"trim: {side} current {value} at {temp} C, code {code}")
-        currents[side, int(temp), int(code)] = current
-    expected = 2 * len(TEMPS) * len(CODES)
+    for side, temp, values in RESULT.findall(output):
+        values = values.split()
+        if len(values) != len(CODES):
+            sys.exit(f"trim: {len(values)} {side} currents at {temp} C")
+        for code, value in zip(CODES, values):
+            current = float(value)
+            if not math.isfinite(current) or current <= 0:
+                sys.exit(f"trim: {side} current {value} at {temp} C, code {code}")
+            currents[side, int(temp), code] = current
+    expected = 2 * len(temps) * len(CODES)
     if len(currents) != expected:
         sys.exit(f"trim: parsed {len(currents)} of {expected} currents")
     return currents
@@ -129,15 +130,20 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder.mkdir(parents=True, exist_ok=True)
+    # A mismatch sample feeds only the trimmed error at 27 C, so it skips the
+    # temperature sweep, which is two thirds of the run.
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    temps = (SEARCH_TEMP,) if sample else TEMPS
     write_spiceinit(folder)
-    deck = write_deck(folder, vdd)
-    currents = parse_currents(run_ngspice(folder, deck))
+    deck = write_deck(folder, vdd, temps)
+    currents = parse_currents(run_ngspice(folder, deck), temps)
 
     best = min(CODES, key=lambda code: abs(worst_error(currents, SEARCH_TEMP, code)))
     print(f"code = {best}")
     print(f"error_pct = {100 * abs(worst_error(currents, SEARCH_TEMP, best)):.3f}")
     print(f"untrimmed_pct = {100 * worst_error(currents, SEARCH_TEMP, MIDDLE_CODE):.3f}")
-    print(f"temp_spread_pct = {100 * temp_spread(currents, best):.3f}")
+    if not sample:
+        print(f"temp_spread_pct = {100 * temp_spread(currents, best):.3f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,74 @@
+CPU time of the conversion benches
+==================================
+
+One conversion of the first cut's deck (offset, reference and sensor phases at
+N = 4 after a 20 us wake, a 1 ns step limit) took 930 s of CPU at tt on this
+machine, and CI ran 34 of them. The benches now run far fewer and cheaper
+simulations. Each finding below was seen in scratch runs of the conversion
+deck on the schematic unless it says otherwise.
+
+Where the time went
+-------------------
+
+Every comparator decision makes the phase logic switch: about 25 nodes of kit
+cells (the latch, the blanking XOR, the non-overlap NORs and delay cells, the
+buffers) within 6 ns, and the solver follows them with 250 to 350 steps of 1 to
+10 ps. That is most of the steps of a phase without a step limit, so the cost of
+a conversion is set by the number of decisions, 10 a phase at N = 4. The ramps
+between decisions cost little.
+
+The 1 ns step limit of the first cut was there because the run stopped with
+"timestep too small" at the slow corner. The stop is at the comparator's first
+output inverter: o2 rises at 0.1 V/ns from its 0.5 uA load into a
+minimum-length kit inverter, and the solver stops there at -20 C whatever the
+option (gmin, itl4, trtol, bypass and maxord were tried). An inverter of
+0.5 um devices passes the same point, and with it the limit is not needed.
+Against a run with the 1 ns limit, a run without it (trtol 3) moved M by 0.03
+to 0.05 fF at 0.5, 1.0 and 1.5 pF (tt). A bench clock that kept running during
+the loop's runs put a solver breakpoint at each of its edges, and with trtol 7
+the offset phase's periods then alternated by 0.3 us (24 fF at tt). The bench
+clock now stops while the loop runs, and trtol 7 then agrees with trtol 3
+within 0.02 fF at tt, slow and fast (one conversion at 1 pF each), for a fifth
+less CPU time. reltol = 1e-4 and 3e-5 stopped the run at the slow corner, so
+reltol stays at 1e-5.
+
+XSPICE code models make ngspice lower trtol to 1, which more than doubled the
+steps; the option xtrtol sets it back to 7. A transient whose step is not given
+takes TSTEP as its largest step, so "tran 5n 60u" had been limited to 5 ns.
+
+The 32 MHz clock of the sequencer was an analog pulse source, and its edges
+cost about 2,000 steps a microsecond. It now comes from a d_osc model in the
+event domain and feeds the co-simulated sequencer alone. Four microseconds of
+wake then took 13 s of CPU instead of 76 s, and the whole wake bench at tt 37 s
+instead of 1,167 s.
+
+Co-simulation traps
+-------------------
+
+d_cosim cannot take back a step of the Verilog. When the solver rejects a step
+after the co-simulation has run to its end, the run stops with a time reversal
+in the Icarus shim. A delay in the Verilog (always #100) does this at once. A
+co-simulator whose output changes within a long step does it too, because the
+step is then cut to a point that the retried step may not reach. The outputs
+of the sequencer and of the bench control therefore carry a delay (20 ns and
+100 ns), and the time step is limited to the same value, so an output change
+never cuts a step. Icarus also stopped on an assertion in of_JOIN_DETACH when a
+task used fork, join_any and disable fork, so the bench control waits on its
+clock instead.
+
+What the benches do now
+-----------------------
+
+The accuracy and inl benches are one ngspice run each. A bench control in
+co-simulation (tb/dapcdc_bench_ctl.sv) wakes the macro and runs the phases,
+and ends each run on the loop's own N-th period, so no window is sized for the
+slowest corner. The sensor's value changes in a reset. The inl bench runs one
+offset and one reference phase and then one sensor phase for each of its 11
+values. The accuracy bench runs a whole conversion for each of its three
+values, because a shared offset and reference phase sees the first value's
+sensor on SENSE, and the loop's term 2 (C_in + C_int) / g_m then differs
+between the shared phases and each sensor phase. That put 3.6 fF at 1.0 pF
+and 7.6 fF at 1.5 pF on M C_ref (tt), in proportion to each value's distance
+from the first: a gain error, which the inl bench's best-fit line removes. The
+convert and wake benches keep the sequencer and stop at DONE. The CPU time of
+one conversion and of the whole of CI is in the README.
