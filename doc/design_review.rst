@@ -87,8 +87,8 @@ the model and the sequencer, which are not built yet, and are on that list.
    * - C3
      - The comparator's auto-zeroed node drifted about a hundred times faster than planned at the fast corner, through the off auto-zero switch, and accuracy there was 16.7 fF against 20 fF.
      - serious
-     - See the comparator notes (comparator-leakage.rst).
-     - accuracy and convert at every corner; comparator drift bench
+     - The auto-zero switch is a PMOS tee whose far end is held at AVSS, so the open switch sees no voltage across it, and the input NMOS is short, which raises the stored level for the PMOS to pass (comparator-leakage.rst). The second stage got its own bias line after the two stages chattered near the trip point (comparator-chatter.rst), and its first output inverter long devices (bench-solver-cost.rst).
+     - accuracy and convert at every corner; the comparator bench prints trip_drift_mv
    * - C10
      - The same drift would move the trip point by about 0.8 V over a reference phase at N = 64, which no bench ran.
      - serious
@@ -97,8 +97,8 @@ the model and the sequencer, which are not built yet, and are on that list.
    * - C4
      - The source ran about 4% above the sink at fast because the NMOS copy's drain sat on the source replica's gate, so the trimmed current was 3.75% from 1 uA.
      - moderate
-     - The copy has a cascode whose gate is one V_GS above rn, so its drain sits at the replica's level (isrc-copy-cascode.rst).
-     - trim at every corner; make mismatch (10 samples at slow and fast, recorded)
+     - The copy has a cascode whose gate is one V_GS above rn, so its drain sits at the replica's level (isrc-copy-cascode.rst). Under mismatch the worst of 10 samples is 2.75% at fast and 4.55% at slow (make mismatch, extracted core), so the 3.5% aim is met at fast and not at slow, inside the specification's 5%.
+     - trim at every corner; make mismatch (10 samples at slow and fast, recorded in README)
    * - C5, D2
      - The reference noise frozen at each resample decides the hold capacitors. From .noise in the sampling state at the slow corner (schematic, benches/isrc_noise.sp), one draw a phase at N = 64 gives 1.9 fF at Cx = 1 pF and 3.4 fF at 2 pF. Most of it comes from the reference and the DAC's own diode, much of it flicker noise between 1 and 100 kHz.
      - serious

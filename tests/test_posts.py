@@ -39,7 +39,8 @@ def test_accuracy_fails_when_a_run_fails(monkeypatch):
 
 
 def test_inl_of_a_bowed_converter(monkeypatch, capsys):
-    # 4 fF times u squared over the range gives 2.4 fF from the best-fit line
+    # 4 fF times u squared over a symmetric range: the best-fit line is flat at
+    # the mean of the bow, so the ends sit 4 fF less that mean from it
     def bowed(c):
         u = (c - 1.1) / 0.9
         return (c * 1e-12 + 4e-15 * u * u) / 2e-12
@@ -47,7 +48,8 @@ def test_inl_of_a_bowed_converter(monkeypatch, capsys):
     monkeypatch.setattr(inl, "run_row", fake_row(bowed, missing=1))
     assert inl.main() == 0
     out = figures(capsys.readouterr().out)
-    assert abs(out["inl_ff"] - 2.4) < 1e-3
+    u = (np.asarray(inl.CASES_PF) - 1.1) / 0.9
+    assert abs(out["inl_ff"] - (4.0 - np.mean(4.0 * u * u))) < 1e-3
     assert out["edges_missing"] == 1
 
 

@@ -63,12 +63,14 @@ The accuracy and inl benches are one ngspice run each. A bench control in
 co-simulation (tb/dapcdc_bench_ctl.sv) wakes the macro and runs the phases,
 and ends each run on the loop's own N-th period, so no window is sized for the
 slowest corner. The sensor's value changes in a reset. The inl bench runs one
-offset and one reference phase and then one sensor phase for each of its 11
-values. The accuracy bench runs a whole conversion for each of its three
+offset and one reference phase and then one sensor phase for each of its six
+values (0.2 to 2.0 pF, 0.36 pF apart; eleven values cost five more phases at
+each supply end, which CI cannot carry). The accuracy bench runs a whole
+conversion for each of its three
 values, because a shared offset and reference phase sees the first value's
 sensor on SENSE, and the loop's term 2 (C_in + C_int) / g_m then differs
-between the shared phases and each sensor phase. That put 3.6 fF at 1.0 pF
-and 7.6 fF at 1.5 pF on M C_ref (tt), in proportion to each value's distance
-from the first: a gain error, which the inl bench's best-fit line removes. The
+between the shared phases and each sensor phase. That put about 3.5 fF at
+1.0 pF and 7.5 fF at 1.5 pF on M C_ref (tt), in proportion to each value's
+distance from the first: a gain error, which the inl bench's best-fit line removes. The
 convert and wake benches keep the sequencer and stop at DONE. The CPU time of
 one conversion and of the whole of CI is in the README.

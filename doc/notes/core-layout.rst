@@ -78,30 +78,25 @@ layout does not match.
 Results
 -------
 
-All from the extracted layout, on this tree, except the schematic's droop beside
-it.
+All from the extracted layout, on this tree.
 
 =================================  ============  ====================================================
 Figure                             Value         Run
 =================================  ============  ====================================================
 DRC errors                         0             ``signoff run signoff/dapcdc_core.toml`` (drc)
-LVS                                match         ``signoff extract signoff/dapcdc_core.toml``
-area (dapcdc_core.area_um2)        31,744 um2    ``signoff run signoff/dapcdc_core.toml``
-droop at fast (droop_pct)          0.068 %       the same run, droop bench on the extracted core
-droop at fast, schematic           0.193 %       ``signoff sim signoff/dapcdc_core.toml droop``
-                                                 ``--corner fast --schematic``
+LVS                                match         the same run (lvs)
+area (dapcdc_core.area_um2)        31,744 um2    the same run
+droop at fast (droop_pct)          see README    the same run, droop bench on the extracted core
 =================================  ============  ====================================================
 
-The whole ``signoff run signoff/dapcdc_core.toml`` took 196 s of user and 3 s
-of system time on this machine, 155 s of it in the droop bench. DRC alone
-took 37 s of user and 2 s of system time, extraction with LVS 3.5 s and
-0.3 s, and ``make layout`` 2 s.
+The whole ``signoff run signoff/dapcdc_core.toml`` takes about 35 s of CPU
+time on this machine, most of it in the droop bench and 9 s in DRC.
 
 The extracted netlist holds each MIM unit as a cap_cmim device with its drawn
 width and length, so the model gives it 1.5 fF/um2 and 40 aF/um of edge
 (C_int 20.02 pF, Chold_n 10.01 pF, Chold_p 6.00 pF, C_c 1.50 pF at typical).
 Magic adds no second copy of the MIM to the plates. What it does add on the
-sensitive nets is listed below (``signoff extract``, all coupling to other
+sensitive nets is listed below (``signoff extract`` before the DAC reference change, all coupling to other
 nets, in fF).
 
 =========  ======  ===============================================================
@@ -110,7 +105,7 @@ Net        Total   Largest parts
 gn         29.0    AVSS 22.6, SENSE 2.2, gp 1.9, rp 0.8, rn 0.5, pd_b 0.2
 gp         20.8    AVSS 9.7, AVDD 6.6, gn 1.9, rp 0.9, SENSE 0.8, pd_b 0.7
 SENSE      54.7    VINT 26.8, AVSS 19.6, pgate 3.4, gn 2.2, AVDD 1.6, gp 0.8
-VINT       274.9   AVSS 150.6, SENSE 26.8, AVDD 19.4, SMP 13.6, rtop 12.7, pref 7.5
+VINT       274.9   AVSS 150.6, SENSE 26.8, AVDD 19.4, SMP 13.6, rtop 12.7, DAC gate 7.5
 =========  ======  ===============================================================
 
 The extracted droop is lower than the schematic's mostly because gn drifts
@@ -144,13 +139,15 @@ and the AVDD feed of the PHI1 inverter had its pad on PHI1's riser. Both
 stacks moved, and the same kind of check (``signoff extract``) found no
 other.
 
-Open
-----
+Later changes
+-------------
 
-``signoff run`` refuses the schematics for LVS while dapcdc_isrc and
-dapcdc_integrator hold their wire-load estimates (Cw_gn and the others), which
-are ideal capacitors. ``signoff extract`` matches the layout with them left out.
-
-The droop row is judged "met on the schematic" in this configuration, because
-the deck holds dapcdc_bias and two kit pmos loads, none of which is drawn. The
-figure itself (0.068 %) is from the extracted core.
+The DAC reference's switch and park devices (XMref_sw, XMref_off) were taken
+out of the schematic and the layout when the reference was kept on while
+holding (isrc-reference-recovery.rst), so the DAC's gate line is now IB_ISRC.
+The wire-load estimates of dapcdc_isrc and dapcdc_integrator, ideal
+capacitors that LVS refused, are gone, since the extraction gives the real
+wiring. The droop row of this configuration stands in signoff/pending with a
+'tool:' reason, because signoff counts a row as met on the schematic while the
+dapcdc_bias that feeds the core has no layout, and the specification draws only
+the core; its item droop/schematic holds the extracted core to the limit.

@@ -2,7 +2,9 @@
 
 The sensor values share one offset and one reference phase. Their load on
 SENSE then differs from that of the sensor phases, which is a gain error of M
-that the best-fit line removes, so INL is not changed by it.
+that the best-fit line removes, so INL is not changed by it. Six values, 0.36 pF
+apart, keep CI's CPU time in bounds; each one costs a sensor phase of ten
+comparator decisions on transistors.
 """
 
 import os
@@ -14,7 +16,7 @@ import numpy as np
 from dapcdc.measure import C_REF_F, MeasureError, inl_ff
 from dapcdc.runs import run_row
 
-CASES_PF = tuple(np.round(np.linspace(0.2, 2.0, 11), 2))
+CASES_PF = tuple(np.round(np.linspace(0.2, 2.0, 6), 2))
 
 
 def main():
