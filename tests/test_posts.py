@@ -102,3 +102,14 @@ def test_sensor_row_needs_even_rising_steps():
     for bad in ((0.5, 1.0, 1.6), (1.5, 1.0, 0.5), (), tuple(0.1 * k for k in range(1, 18))):
         with pytest.raises(MeasureError):
             runs.sensor_row(bad)
+
+
+def test_retry_header_tightens_the_solver(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib models.lib mos_tt\n.option seed=1 method=gear reltol=1e-5\n")
+    text = runs.retry_header(header, tmp_path).read_text()
+    assert ".option seed=1 method=gear reltol=1e-5 trtol=1 xtrtol=1" in text
+    assert text.count(".option") == 1 and ".lib models.lib mos_tt" in text
+    header.write_text("* no options\n")
+    with pytest.raises(MeasureError):
+        runs.retry_header(header, tmp_path)

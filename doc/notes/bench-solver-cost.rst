@@ -59,7 +59,7 @@ clock instead.
 What the benches do now
 -----------------------
 
-The accuracy and inl benches are one ngspice run each. A bench control in
+The inl bench is one ngspice run, the accuracy bench three. A bench control in
 co-simulation (tb/dapcdc_bench_ctl.sv) wakes the macro and runs the phases,
 and ends each run on the loop's own N-th period, so no window is sized for the
 slowest corner. The sensor's value changes in a reset. The inl bench runs one

@@ -61,39 +61,83 @@ def deck_text(cases_pf, header, netlist, root, max_step_ns, periods=PERIODS, sha
     ])
 
 
-def run_row(cases_pf, folder, max_step_ns=100, periods=PERIODS, shared=False):
-    """Run one row of conversions in its own folder.
+# A run that stops with "timestep too small" is run again once with a tighter
+# truncation tolerance and a 10 ns step limit. The stop comes at a comparator
+# decision or a drive step, at no repeatable point.
+RETRY_OPTIONS = "trtol=1 xtrtol=1"
+RETRY_STEP_NS = 10
 
-    With shared, one offset and one reference phase serve every sensor value.
+
+def retry_header(header, folder):
+    """A copy of the corner's header with the retry's solver options."""
+    text = Path(header).read_text()
+    options = re.compile(r"(?mi)^(\.options?\b.*)$")
+    if not options.search(text):
+        raise MeasureError(f"{header} has no .option line")
+    path = folder / "retry_header.spice"
+    path.write_text(options.sub(lambda m: f"{m.group(1)} {RETRY_OPTIONS}", text, count=1))
+    return path
+
+
+def simulate(cases_pf, folder, max_step_ns, periods, shared):
+    """Run one deck in folder; return the phase times and the edge faults."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(
+        osdi=Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi",
+        root=Path.cwd()))
+    header = os.environ["SIGNOFF_HEADER"]
+    for attempt in range(2):
+        (folder / "conversion.sp").write_text(deck_text(
+            cases_pf, header, os.environ["SIGNOFF_NETLIST"], Path.cwd(), max_step_ns, periods,
+            shared))
+        log = folder / "conversion.log"
+        with log.open("w") as out:
+            result = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=folder, stdout=out,
+                                    stderr=subprocess.STDOUT, check=False)
+        text = log.read_text(errors="replace")
+        stalled = "Timestep too small" in text
+        if attempt == 0 and stalled:
+            print(f"{folder.name}: timestep too small, run again with {RETRY_OPTIONS} and a "
+                  f"{RETRY_STEP_NS} ns step limit")
+            (folder / "conversion.log").rename(folder / "first_try.log")
+            header = retry_header(header, folder)
+            max_step_ns = RETRY_STEP_NS
+            continue
+        break
+    if result.returncode != 0 or stalled or re.search(r"simulation\(s\) aborted", text):
+        raise MeasureError(f"ngspice failed, see {log}")
+    if "phases_done_ns" not in text:
+        raise MeasureError(f"the phase control did not finish, see {log}")
+    time, wave = read_wrdata(folder / "conversion.dat", ("phi", "run"))
+    return phase_times(time, wave["phi"], wave["run"], periods)
+
+
+def run_row(cases_pf, folder, max_step_ns=100, periods=PERIODS, shared=False):
+    """Run a row of conversions.
+
+    With shared, one deck runs one offset and one reference phase for every
+    sensor value; otherwise each value gets a whole conversion of its own,
+    one deck after another, each in a folder of its own under folder.
     Returns M for each sensor value and the count of extra and missing phi1
     edges over all phases.
     """
     if not (Path.cwd() / CONTROL).is_file():
         raise MeasureError(f"{CONTROL} is missing; run make rtl")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(
-        osdi=Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi",
-        root=Path.cwd()))
-    (folder / "conversion.sp").write_text(deck_text(
-        cases_pf, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path.cwd(),
-        max_step_ns, periods, shared))
-    log = folder / "conversion.log"
-    with log.open("w") as out:
-        result = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, check=False)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"simulation\(s\) aborted|Timestep too small", text):
-        raise MeasureError(f"ngspice failed, see {log}")
-    if "phases_done_ns" not in text:
-        raise MeasureError(f"the phase control did not finish, see {log}")
-    time, wave = read_wrdata(folder / "conversion.dat", ("phi", "run"))
-    times, extra, missing = phase_times(time, wave["phi"], wave["run"], periods)
-    expected = len(cases_pf) + 2 if shared else 3 * len(cases_pf)
-    if len(times) != expected:
-        raise MeasureError(f"{len(times)} phases for {len(cases_pf)} sensor values")
+    if shared:
+        times, extra, missing = simulate(cases_pf, folder, max_step_ns, periods, True)
+        if len(times) != len(cases_pf) + 2:
+            raise MeasureError(f"{len(times)} phases for {len(cases_pf)} sensor values")
+        ms = [ratio(times[0], times[1], t_x) for t_x in times[2:]]
+    else:
+        ms, extra, missing = [], 0, 0
+        for c_x_pf in cases_pf:
+            times, more, fewer = simulate((c_x_pf,), folder / f"cx_{c_x_pf:.2f}p", max_step_ns,
+                                          periods, False)
+            if len(times) != 3:
+                raise MeasureError(f"{len(times)} phases for Cx = {c_x_pf} pF")
+            ms.append(ratio(*times))
+            extra += more
+            missing += fewer
     if extra or missing:
         print(f"{extra} extra and {missing} missing phi1 edges")
-    if shared:
-        t_off, t_ref = times[:2]
-        return [ratio(t_off, t_ref, t_x) for t_x in times[2:]], extra, missing
-    return [ratio(*times[k:k + 3]) for k in range(0, len(times), 3)], extra, missing
+    return ms, extra, missing
