@@ -502,26 +502,26 @@ def blocks():
     ], ["IOUT", "dp", "dumpp"], gap=1.0)
     made["steering_pp"] = mos_row("steering_pp", "pmos", [Finger(1, 0.13, "IOUT", "dp", "phi2b")], ["IOUT", "dp"])
 
-    # trim DAC: XMdac_base in three slices of 24 fingers, XMdac0-3 each with its XMbit
+    # trim DAC: XMdac_base in slices of 8, 8 and 7 fingers, XMdac0-3 each with its XMbit
     # switch, and the reference diode XMref
-    base = Finger(12, 1, "AVDD", "rtop", "IB_ISRC", ng=24)
+    base = Finger(12, 1, "AVDD", "rtop", "IB_ISRC", ng=8)
 
     def bit(index, level):
         return Finger(0.5, 0.13, f"dac{index}", "rtop", f"trim{index}b", level=level)
 
     made["dac_a"] = mos_row("dac_a", "pmos", [
-        base, Finger(12, 1, "AVDD", "dac3", "IB_ISRC", ng=24), bit(3, 1),
+        base, Finger(12, 1, "AVDD", "dac3", "IB_ISRC", ng=8), bit(3, 1),
     ], ["rtop", "dac3"])
     made["dac_b"] = mos_row("dac_b", "pmos", [
-        Finger(12.5, 1, "AVDD", "IB_ISRC", "IB_ISRC", ng=25),
+        Finger(12, 1, "AVDD", "IB_ISRC", "IB_ISRC", ng=8),
     ], ["IB_ISRC"])
     made["dac_c"] = mos_row("dac_c", "pmos", [
         base,
-        Finger(6, 1, "AVDD", "dac2", "IB_ISRC", ng=12), bit(2, 1),
-        Finger(3, 1, "AVDD", "dac1", "IB_ISRC", ng=6), bit(1, 2),
-        Finger(1.5, 1, "AVDD", "dac0", "IB_ISRC", ng=3), bit(0, 3),
+        Finger(6, 1, "AVDD", "dac2", "IB_ISRC", ng=4), bit(2, 1),
+        Finger(3, 1, "AVDD", "dac1", "IB_ISRC", ng=2), bit(1, 2),
+        Finger(1.5, 1, "AVDD", "dac0", "IB_ISRC", ng=1), bit(0, 3),
     ], ["rtop", "dac2", "dac1", "dac0"])
-    made["dac_d"] = mos_row("dac_d", "pmos", [base], ["rtop"])
+    made["dac_d"] = mos_row("dac_d", "pmos", [Finger(10.5, 1, "AVDD", "rtop", "IB_ISRC", ng=7)], ["rtop"])
 
     # integrator: XMP, XMD, XSW2; XMN, XSW1
     made["integrator_p"] = mos_row("integrator_p", "pmos", [
@@ -727,16 +727,24 @@ def build():
     top.path([(6.6, line.center().y), (6.6, 120.3), (0.4, 120.3)], "Metal2", "Metal4")
     top.label("IB_ISRC", "Metal4", 0.4, 120.3)
     rtop = pin("cascode_row", "rtop")
-    top.path([(x_of(rtop, -0.6), rtop.center().y), (x_of(rtop, -0.6), 96.0), (30.0, 96.0),
-              (30.0, pin("dac_a", "rtop").center().y)], "Metal2", "Metal2")
+    # rtop rises where the shortest of the three rtop buses (dac_d's) ends
+    rtop_x = min(pin(name, "rtop").right for name in ("dac_a", "dac_c", "dac_d")) - 0.6
+    top.path([(x_of(rtop, -0.6), rtop.center().y), (x_of(rtop, -0.6), 96.0), (rtop_x, 96.0),
+              (rtop_x, pin("dac_a", "rtop").center().y)], "Metal2", "Metal2")
     for name in ("dac_c", "dac_d"):
-        top.via(30.0, pin(name, "rtop").center().y, "Metal2", "Metal3")
+        top.via(rtop_x, pin(name, "rtop").center().y, "Metal2", "Metal3")
     for bit in range(4):
         a = pin(f"trim{bit}_inverter", f"TRIM{bit}", "Metal1")
         y = pin(f"trim{bit}_inverter", f"trim{bit}b", "Metal1")
         top.path([mid(a), (a.center().x, 152.6)], "Metal1", "Metal3")
         top.label(f"TRIM{bit}", "Metal3", a.center().x, 152.6)
         line = pin("dac_a" if bit == 3 else "dac_c", f"trim{bit}b")
+        if bit == 3:
+            # dac_a's gate line sits just above the trim inverters' AVDD feed, so
+            # trim3b crosses over on a track between that feed and the AVSS trunk
+            top.path([(y.center().x, y.bottom + 0.3), (y.center().x, 149.5), (line.center().x, 149.5),
+                      mid(line)], "Metal1", "Metal2")
+            continue
         top.path([(y.center().x, y.bottom + 0.3), (y.center().x, line.center().y), mid(line)], "Metal1", "Metal2")
 
     # integrator

@@ -14,18 +14,20 @@ Xinv_trim3 trim3b TRIM3 AVDD AVSS sg13g2_inv_1
 * It keeps its current while the replicas are off, because the reference's
 * output, once cut, took more than 3 us to recover and left 0.07% in the
 * held current after a 27 us hold.
-XMref IB_ISRC IB_ISRC AVDD AVDD sg13_lv_pmos w=12.5u l=1u ng=25
+XMref IB_ISRC IB_ISRC AVDD AVDD sg13_lv_pmos w=12u l=1u ng=8
 
-* trim DAC into the sink replica, 72 + 3 code fingers against 25
-* Steps of 3% span -25% to +22% of code 8, because the reference runs 13% off
-* at the slow and fast corners and mismatch adds up to 10% more. The mirror
-* runs about 4% high (its outputs see a larger VSD than the diode), so code 8
-* (96 fingers) lands near 4 uA.
-XMdac_base rtop IB_ISRC AVDD AVDD sg13_lv_pmos w=36u l=1u ng=72
-XMdac0 dac0 IB_ISRC AVDD AVDD sg13_lv_pmos w=1.5u l=1u ng=3
-XMdac1 dac1 IB_ISRC AVDD AVDD sg13_lv_pmos w=3u l=1u ng=6
-XMdac2 dac2 IB_ISRC AVDD AVDD sg13_lv_pmos w=6u l=1u ng=12
-XMdac3 dac3 IB_ISRC AVDD AVDD sg13_lv_pmos w=12u l=1u ng=24
+* trim DAC into the sink replica, 23 + 1 code fingers against 8, all 1.5 um wide
+* Steps of 3.2% span -26% to +23% of code 8, because the reference runs 13%
+* off at the slow and fast corners and mismatch adds up to 10% more. The
+* mirror runs about 4% high (its outputs see a larger VSD than the diode), so
+* code 8 (31 fingers) lands near 4 uA. Fingers of 1.5 um, not 0.5 um: the
+* extracted core then holds 46 DAC devices instead of 142, which cuts the CPU
+* time of every bench that holds it (bench-solver-cost.rst).
+XMdac_base rtop IB_ISRC AVDD AVDD sg13_lv_pmos w=34.5u l=1u ng=23
+XMdac0 dac0 IB_ISRC AVDD AVDD sg13_lv_pmos w=1.5u l=1u ng=1
+XMdac1 dac1 IB_ISRC AVDD AVDD sg13_lv_pmos w=3u l=1u ng=2
+XMdac2 dac2 IB_ISRC AVDD AVDD sg13_lv_pmos w=6u l=1u ng=4
+XMdac3 dac3 IB_ISRC AVDD AVDD sg13_lv_pmos w=12u l=1u ng=8
 XMbit0 rtop trim0b dac0 AVDD sg13_lv_pmos w=0.5u l=0.13u
 XMbit1 rtop trim1b dac1 AVDD sg13_lv_pmos w=0.5u l=0.13u
 XMbit2 rtop trim2b dac2 AVDD sg13_lv_pmos w=0.5u l=0.13u

@@ -17,6 +17,18 @@ buffers) within 6 ns, and the solver follows them with 250 to 350 steps of 1 to
 a conversion is set by the number of decisions, 10 a phase at N = 4. The ramps
 between decisions cost little.
 
+What a step costs is set by the devices that the solver evaluates at every
+Newton iteration. In one conversion at tt (the accuracy deck at Cx = 1 pF,
+with ``rusage all``) 452 of the 517 s of the transient went to loading the
+matrix, for 108,283 iterations at 31,397 time points (9,341 rejected), and
+about 600 time points fell within 300 ns of each phi1 edge. The extracted
+core then held 226 of the 434 transistors, 142 of them the DAC's 0.5 um
+fingers, which the extraction keeps as separate devices. With 1.5 um fingers
+(46 devices, isrc-trim-range.rst) the same deck took 315 s of CPU against 465
+to 515 s for the old core run beside it, with the same number of time points.
+A looser chgtol (1e-13) halved the time but broke the loop (two periods in a
+phase of four), and abstol = 1e-12 changed nothing.
+
 The 1 ns step limit of the first cut was there because the run stopped with
 "timestep too small" at the slow corner. The stop is at the comparator's first
 output inverter: o2 rises at 0.1 V/ns from its 0.5 uA load into a
@@ -29,11 +41,14 @@ the loop's runs put a solver breakpoint at each of its edges, and with trtol 7
 the offset phase's periods then alternated by 0.3 us (24 fF at tt). The bench
 clock now stops while the loop runs, and trtol 7 then agrees with trtol 3
 within 0.02 fF at tt, slow and fast (one conversion at 1 pF each), for a fifth
-less CPU time. reltol = 1e-4 and 3e-5 stopped the run at the slow corner, so
-reltol stays at 1e-5.
+less CPU time. In a whole CI run at trtol 7, though, the accuracy decks at tt
+and slow did not finish, so trtol stays at 3. A run that still stops with
+"timestep too small" is run once more with trtol 1 and a 10 ns step limit, and
+its log says so (python/dapcdc/runs.py). reltol = 1e-4 and 3e-5 stopped the run
+at the slow corner, so reltol stays at 1e-5.
 
 XSPICE code models make ngspice lower trtol to 1, which more than doubled the
-steps; the option xtrtol sets it back to 7. A transient whose step is not given
+steps; the option xtrtol sets it back (to 3 here). A transient whose step is not given
 takes TSTEP as its largest step, so "tran 5n 60u" had been limited to 5 ns.
 
 The 32 MHz clock of the sequencer was an analog pulse source, and its edges

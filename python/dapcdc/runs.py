@@ -61,22 +61,42 @@ def deck_text(cases_pf, header, netlist, root, max_step_ns, periods=PERIODS, sha
     ])
 
 
-# A run that stops with "timestep too small" is run again once with a tighter
+# The conversions integrate with the trapezoidal rule, which took a quarter
+# fewer Newton iterations than gear in one conversion at Cx = 1 pF at tt, slow
+# and fast and moved M by 0.010 to 0.021 fF (bench-solver-cost.rst). A run
+# that stops with "timestep too small" is run again once with gear, a tighter
 # truncation tolerance and a 10 ns step limit. The stop comes at a comparator
 # decision or a drive step, at no repeatable point.
-RETRY_OPTIONS = "trtol=1 xtrtol=1"
+FIRST_OPTIONS = {"method": "trap"}
+RETRY_OPTIONS = {"method": "gear", "trtol": "1", "xtrtol": "1"}
 RETRY_STEP_NS = 10
 
 
-def retry_header(header, folder):
-    """A copy of the corner's header with the retry's solver options."""
+def solver_header(header, folder, options, name):
+    """A copy of the corner's header whose .option line carries options.
+
+    A key already on the line takes the new value in place; the others are
+    appended.
+    """
     text = Path(header).read_text()
-    options = re.compile(r"(?mi)^(\.options?\b.*)$")
-    if not options.search(text):
+    line = re.compile(r"(?mi)^(\.options?\b.*)$")
+    found = line.search(text)
+    if not found:
         raise MeasureError(f"{header} has no .option line")
-    path = folder / "retry_header.spice"
-    path.write_text(options.sub(lambda m: f"{m.group(1)} {RETRY_OPTIONS}", text, count=1))
-    return path
+    option_line = found.group(1)
+    for key, value in options.items():
+        setting = re.compile(rf"(?i)(?<=\s){key}\s*=\s*\S+")
+        if setting.search(option_line):
+            option_line = setting.sub(f"{key}={value}", option_line)
+        else:
+            option_line = f"{option_line} {key}={value}"
+    path = folder / name
+    path.write_text(text[:found.start()] + option_line + text[found.end():])
+    return path.resolve()
+
+
+def describe(options):
+    return " ".join(f"{key}={value}" for key, value in options.items())
 
 
 def simulate(cases_pf, folder, max_step_ns, periods, shared):
@@ -85,7 +105,8 @@ def simulate(cases_pf, folder, max_step_ns, periods, shared):
     (folder / ".spiceinit").write_text(SPICEINIT.format(
         osdi=Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi",
         root=Path.cwd()))
-    header = os.environ["SIGNOFF_HEADER"]
+    corner = os.environ["SIGNOFF_HEADER"]
+    header = solver_header(corner, folder, FIRST_OPTIONS, "header.spice")
     for attempt in range(2):
         (folder / "conversion.sp").write_text(deck_text(
             cases_pf, header, os.environ["SIGNOFF_NETLIST"], Path.cwd(), max_step_ns, periods,
@@ -97,10 +118,10 @@ def simulate(cases_pf, folder, max_step_ns, periods, shared):
         text = log.read_text(errors="replace")
         stalled = "Timestep too small" in text
         if attempt == 0 and stalled:
-            print(f"{folder.name}: timestep too small, run again with {RETRY_OPTIONS} and a "
-                  f"{RETRY_STEP_NS} ns step limit")
+            print(f"{folder.name}: timestep too small, run again with {describe(RETRY_OPTIONS)} "
+                  f"and a {RETRY_STEP_NS} ns step limit")
             (folder / "conversion.log").rename(folder / "first_try.log")
-            header = retry_header(header, folder)
+            header = solver_header(corner, folder, RETRY_OPTIONS, "retry_header.spice")
             max_step_ns = RETRY_STEP_NS
             continue
         break
