@@ -8,7 +8,10 @@ allow: slow and cold at the high supply, fast and hot at the low supply, slow
 transistors with fast passives and the reverse, and the two mixed processes at
 1.2 V and 27 C. ``make crossed`` runs them from records/dapcdc_records.toml,
 which restates the specification's limits for these corners. The core is the
-extracted layout, the other blocks schematics.
+extracted layout, the other blocks schematics. The runs were made on the tree
+of commit 3f17136, before the trim DAC's fingers were widened
+(isrc-trim-range.rst), so the trim figures below are for the 0.5 um DAC; they
+were not repeated.
 
 =======================  ==========  ==========  ==========  ==========  ======  ======
 Figure (limit)           ss, 1.32 V  ff, 1.08 V  ss, res     ff, res     sf      fs
