@@ -41,7 +41,7 @@ check: test
 	@cat signoff/pending
 	@$(MAKE) --no-print-directory signoff
 
-convert: all
+convert: all layout
 	$(SIGNOFF) sim signoff/dapcdc.toml convert --corner tt
 
 # drawn core; the kit's PCells need the Python that carries the klayout module

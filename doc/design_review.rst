@@ -93,12 +93,12 @@ the model and the sequencer, which are not built yet, and are on that list.
      - The same drift would move the trip point by about 0.8 V over a reference phase at N = 64, which no bench ran.
      - serious
      - A comparator bench prints the trip point's drift over 1.5 ms at every corner. One conversion at N = 64 at fast is a make target (make long-conversion), run once and recorded.
-     - comparator bench in CI; the recorded N = 64 run (README)
+     - comparator bench in CI; the recorded N = 64 run (doc/notes/long-conversion.rst)
    * - C4
      - The source ran about 4% above the sink at fast because the NMOS copy's drain sat on the source replica's gate, so the trimmed current was 3.75% from 1 uA.
      - moderate
-     - The copy has a cascode whose gate is one V_GS above rn, so its drain sits at the replica's level (isrc-copy-cascode.rst). Under mismatch the worst of 10 samples is 2.75% at fast and 4.55% at slow (make mismatch, extracted core), so the 3.5% aim is met at fast and not at slow, inside the specification's 5%.
-     - trim at every corner; make mismatch (10 samples at slow and fast, recorded in README)
+     - The copy has a cascode whose gate is one V_GS above rn, so its drain sits at the replica's level (isrc-copy-cascode.rst). Under mismatch the worst of 10 samples is 2.86% at slow and 2.87% at fast (make mismatch, extracted core, DAC in 1.5 um fingers), so the 3.5% aim is met at both; with the earlier 0.5 um DAC fingers slow read 4.55%.
+     - trim at every corner; make mismatch (10 samples at slow and fast, doc/notes/mismatch.rst)
    * - C5, D2
      - The reference noise frozen at each resample decides the hold capacitors. From .noise in the sampling state at the slow corner (schematic, benches/isrc_noise.sp), one draw a phase at N = 64 gives 1.9 fF at Cx = 1 pF and 3.4 fF at 2 pF. Most of it comes from the reference and the DAC's own diode, much of it flicker noise between 1 and 100 kHz.
      - serious
@@ -112,13 +112,13 @@ the model and the sequencer, which are not built yet, and are on that list.
    * - C7
      - One conversion cost 281 to 1,400 s of CPU, and CI ran 34 of them, 20 ngspice processes at once on 8 cores.
      - moderate
-     - One bench-controlled deck a bench and corner, sharing the offset and reference phases among its sensor values, run windows that end on the loop's own edges, no 1 ns step limit, and the sequencer's clock in the event domain (bench-solver-cost.rst).
+     - A bench control ends each run on the loop's own N-th period, so no window is sized for the slow corner; the inl bench shares one offset and one reference phase among its six values; the accuracy bench runs a whole conversion a value, because a shared phase sees another sensor load (up to 7.5 fF of gain error); no 1 ns step limit; the sequencer's clock in the event domain; the trim DAC in 1.5 um fingers (46 extracted devices, not 142); trap integration in the conversion decks, with gear on a retry (bench-solver-cost.rst). Not met: CI takes 7,440 s of CPU, 6.75 times one run of the landed deck timed beside it (1,102 s), against five times, and 124 CPU-minutes against about 100 (pending, ci_cpu).
      - README (CPU time of one conversion and of CI, as a ratio)
    * - C8
      - The replica and copy resistors were m=4 instances, which share one mismatch draw.
      - minor
      - Four instances each, as drawn.
-     - trim_mismatch; make mismatch
+     - trim_mismatch; make mismatch (doc/notes/mismatch.rst)
    * - D4
      - The extracted core is flat, so benches that held the isrc or the integrator, or reached a net by hierarchy, would run the schematic or stop.
      - moderate

@@ -26,8 +26,18 @@ core then held 226 of the 434 transistors, 142 of them the DAC's 0.5 um
 fingers, which the extraction keeps as separate devices. With 1.5 um fingers
 (46 devices, isrc-trim-range.rst) the same deck took 315 s of CPU against 465
 to 515 s for the old core run beside it, with the same number of time points.
-A looser chgtol (1e-13) halved the time but broke the loop (two periods in a
-phase of four), and abstol = 1e-12 changed nothing.
+Three solver settings were tried on the same deck with the old core (one run
+each, side by side): chgtol = 1e-13 halved the time but broke the loop (two
+periods in a phase of four); abstol = 1e-12 appended to the option line left
+the iteration count as it was; trtol = 7 took 19% fewer iterations and moved M
+by 0.008 fF, but in a whole CI run it had stopped the accuracy decks at tt and
+slow (below). The trapezoidal rule, with the new core, took 23% fewer
+iterations than gear at tt (83,577 against 108,480; 226 s against 315 s of
+CPU) and moved M by 0.021 fF at tt, 0.010 fF at slow and 0.018 fF at fast
+(Cx = 1 pF), so the conversion decks now integrate with it and fall back to
+gear on a retry. It had aborted on DRX in the first cut with reltol = 1e-4
+(phase-latch-solver.rst); with reltol = 1e-5 it ran clean at all three
+corners. The other benches keep gear.
 
 The 1 ns step limit of the first cut was there because the run stopped with
 "timestep too small" at the slow corner. The stop is at the comparator's first
@@ -88,4 +98,9 @@ between the shared phases and each sensor phase. That put about 3.5 fF at
 1.0 pF and 7.5 fF at 1.5 pF on M C_ref (tt), in proportion to each value's
 distance from the first: a gain error, which the inl bench's best-fit line removes. The
 convert and wake benches keep the sequencer and stop at DONE. The CPU time of
-one conversion and of the whole of CI is in the README.
+one conversion and of the whole of CI is in the README. The final CI run took
+7,440 s of CPU, 6.75 times one run of the first cut's deck timed beside it
+(1,102 s), against an aim of five times: the accuracy bench's nine whole
+conversions, the inl bench's two decks of eight phases and the convert bench's
+three conversions are about nine tenths of it. What is left to try is fewer
+steps at each decision, where the phase logic's kit cells switch.
