@@ -103,4 +103,8 @@ one conversion and of the whole of CI is in the README. The final CI run took
 (1,102 s), against an aim of five times: the accuracy bench's nine whole
 conversions, the inl bench's two decks of eight phases and the convert bench's
 three conversions are about nine tenths of it. What is left to try is fewer
-steps at each decision, where the phase logic's kit cells switch.
+steps at each decision. A window of 200 ns around one decision at tt (trap,
+every node saved) held 264 steps under 50 ps; the node that moved most in
+each was spread over the phase logic (the latch's input and inner nodes, the
+comparator's output, the capsel's drive, the kit buffers' inner gates), 20
+steps at most on any one node, so no single edge sets the cost.

@@ -49,7 +49,7 @@ doc/notes:
 | Block | Plan | As built | Note |
 |---|---|---|---|
 | dapcdc_bias | NMOS beta multiplier | PMOS pair, self-cascode NMOS mirrors | bias-mirror.rst |
-| dapcdc_isrc | sink R_S 115 kOhm, source 300 kOhm, trim 0.84 to 1.14 | 70 kOhm and 200 kOhm, trim -25% to +22% in 3% steps | isrc-first-sizing.rst, isrc-trim-range.rst |
+| dapcdc_isrc | sink R_S 115 kOhm, source 300 kOhm, trim 0.84 to 1.14 | 70 kOhm and 200 kOhm, trim -26% to +23% in 3.2% steps | isrc-first-sizing.rst, isrc-trim-range.rst |
 | dapcdc_isrc | NMOS copy feeds the source replica | copy cascoded at the replica's level | isrc-copy-cascode.rst |
 | dapcdc_isrc | DAC reference cut while holding | reference kept on | isrc-reference-recovery.rst |
 | dapcdc_isrc | no power-down | PD opens the series switches, replica nodes parked | isrc-power-down.rst, isrc-park-leakage.rst |
@@ -95,9 +95,11 @@ signoff/pending.
 | dapcdc_core: DRC, LVS, area | 0 errors, match | 0, match, 31,744 um2 | | | dapcdc_core.toml |
 | resolution, model_agreement, logic and flow rows | | | | | not built (pending) |
 
-The convert bench's counts quantize M to 1/764 at N = 4 (about 2.6 fF at
-tt), so its 0.00 means that the counts gave exactly 0.5; the deck benches
-(accuracy, inl) read the periods from the comparator edge times instead. The
+The convert bench judges M from the sequencer's 32 MHz counts, which at N = 4
+quantize it to one count in 622 (tt), 764 (slow) and 501 (fast), 3.2, 2.6
+and 4.0 fF of C_x. Its 0.00 therefore means that the counts gave exactly 0.5
+(311 of 622 at tt); the deck benches (accuracy, inl) read the periods from
+the comparator edge times instead. The
 accuracy bench's nine values are 0.34, 0.44, 0.51 fF (tt), 0.58, 0.72,
 0.85 fF (slow) and 0.35, 0.44, 0.43 fF (fast) at 0.5, 1.0 and 1.5 pF. The
 stability bench also prints g_m (173, 156 and 194 uS) and V_X (0.43, 0.50
@@ -115,7 +117,7 @@ reference noise (reference-noise.rst) and one conversion at N = 64 at fast
 | Run | CPU time (user + system) | Wall time |
 |---|---|---|
 | .ci/run, the run above, 8 cores | 7,440 s (124 CPU-minutes) | 22 min 17 s |
-| the landed conversion deck of the first cut at tt, Cx = 1 pF, timed beside it | 1,102 s | 21 min 40 s |
+| the landed conversion deck (benches/conversion.sp of commit 1b29f4b) at tt, Cx = 1 pF, timed beside it | 1,102 s | 21 min 40 s |
 | one conversion at N = 4 now (the accuracy deck at tt, 1 pF, with trap), timed beside one other ngspice run | 226 s | 3 min 46 s |
 
 CI's CPU time is 6.75 times that of one run of the landed deck, against the
