@@ -6,6 +6,11 @@ Cx drx sense 1p
 
 Vstart start_s 0 pwl(0 0 18u 0 18.001u {dvdd} 18.2u {dvdd} 18.201u 0)
 
+* trapezoidal integration, as in the conversion decks: a quarter fewer Newton
+* iterations than gear for M within 0.03 fF (bench-solver-cost.rst); the last
+* .option of a name wins over the corner's
+.option method=trap
+
 .control
 save v(phi) v(run) v(start) v(done) i(vdd)
 * The sequencer's outputs are not known at the operating point, which then
