@@ -37,7 +37,9 @@ CPU) and moved M by 0.021 fF at tt, 0.010 fF at slow and 0.018 fF at fast
 (Cx = 1 pF), so the conversion decks now integrate with it and fall back to
 gear on a retry. It had aborted on DRX in the first cut with reltol = 1e-4
 (phase-latch-solver.rst); with reltol = 1e-5 it ran clean at all three
-corners. The other benches keep gear.
+corners. The convert bench took it too: the same counts at tt, slow and fast
+(signoff sim, the three corners side by side, 300 to 320 s of CPU each), and
+CI's CPU time fell from 7,440 s to 6,513 s. The other benches keep gear.
 
 The 1 ns step limit of the first cut was there because the run stopped with
 "timestep too small" at the slow corner. The stop is at the comparator's first
@@ -99,8 +101,8 @@ between the shared phases and each sensor phase. That put about 3.5 fF at
 distance from the first: a gain error, which the inl bench's best-fit line removes. The
 convert and wake benches keep the sequencer and stop at DONE. The CPU time of
 one conversion and of the whole of CI is in the README. The final CI run took
-7,440 s of CPU, 6.75 times one run of the first cut's deck timed beside it
-(1,102 s), against an aim of five times: the accuracy bench's nine whole
+6,513 s of CPU, 6.27 times one run of the first cut's deck timed beside it
+(1,039 s), against an aim of five times: the accuracy bench's nine whole
 conversions, the inl bench's two decks of eight phases and the convert bench's
 three conversions are about nine tenths of it. What is left to try is fewer
 steps at each decision. A window of 200 ns around one decision at tt (trap,

@@ -64,7 +64,7 @@ doc/notes:
 ## Results
 
 Every figure below comes from the final run of .ci/run (`make check`, then
-`signoff run` on both configurations) on a clean clone of commit e103a41, on
+`signoff run` on both configurations) on a clean clone of commit cd8c310, on
 2026-12-20. In every bench the core (dapcdc_isrc and dapcdc_integrator) is its
 extracted layout, and the other blocks (bias, comparator, phase logic, capsel)
 are schematics; signoff labels such a figure "on the schematic", since not
@@ -78,7 +78,7 @@ signoff/pending.
 | accuracy, worst \|M C_ref - C_x\| of 0.5, 1.0, 1.5 pF, N = 4 | at most 20 fF | 0.51 | 0.85 | 0.44 | accuracy |
 | inl, 0.2 to 2.0 pF (six values), N = 4, tt at 1.08 / 1.32 V | at most 4 fF (stretch 2) | 0.091 / 0.086 | | | inl |
 | function_tt and function, whole converter with dapcdc_seq, 1 pF, from the counts | at most 20 fF | 0.00 | 0.00 | 2.00 | convert |
-| supply_current, analog, over a conversion | at most 16 uA | 14.12 | (9.96) | (21.31) | convert |
+| supply_current, analog, over a conversion | at most 16 uA | 14.12 | (9.97) | (21.32) | convert |
 | wake_time, PD release to READY | at most 20 us | 16.02 | 16.02 | 16.02 | wake |
 | wake_iref and wake_ihold, at READY against final | at most 1% | 0.00 | 0.00 | 0.00 | wake |
 | droop, held current over 150 us | at most 0.5% | | | 0.135 | droop (both configurations) |
@@ -110,20 +110,20 @@ Runs outside CI, each recorded in a note with its tree: mismatch (worst trim
 to 0.46 fF over 3 samples at tt and fast; mismatch.rst), the crossed corners
 (every row met, the fs conversion 11.9 fF; crossed-corners.rst), the
 reference noise (reference-noise.rst) and one conversion at N = 64 at fast
-(long-conversion.rst).
+(0.38 fF, no extra or missing edge; long-conversion.rst).
 
 ### CPU time
 
 | Run | CPU time (user + system) | Wall time |
 |---|---|---|
-| .ci/run, the run above, 8 cores | 7,440 s (124 CPU-minutes) | 22 min 17 s |
-| the landed conversion deck (benches/conversion.sp of commit 1b29f4b) at tt, Cx = 1 pF, timed beside it | 1,102 s | 21 min 40 s |
+| .ci/run, the run above, 8 cores | 6,513 s (109 CPU-minutes) | 20 min 49 s |
+| the landed conversion deck (benches/conversion.sp of commit 1b29f4b) at tt, Cx = 1 pF, timed beside it | 1,039 s | 19 min 52 s |
 | one conversion at N = 4 now (the accuracy deck at tt, 1 pF, with trap), timed beside one other ngspice run | 226 s | 3 min 46 s |
 
-CI's CPU time is 6.75 times that of one run of the landed deck, against the
-aim of at most five times, and 124 CPU-minutes against about 100: this is
+CI's CPU time is 6.27 times that of one run of the landed deck, against the
+aim of at most five times, and 109 CPU-minutes against about 100: this is
 open (signoff/pending, ci_cpu). On a 2-core host of this speed CI would take
-at least an hour. The accuracy, inl and convert benches take about nine tenths
+at least 55 minutes. The accuracy, inl and convert benches take about nine tenths
 of it; their cost is set by the roughly 600 time points that the phase logic
 takes at each comparator decision (bench-solver-cost.rst). Hosts differ up
 to five times in ngspice speed, so compare these figures as ratios.
