@@ -100,9 +100,9 @@ the model and the sequencer, which are not built yet, and are on that list.
      - The copy has a cascode whose gate is one V_GS above rn, so its drain sits at the replica's level (isrc-copy-cascode.rst). Under mismatch the worst of 10 samples is 2.86% at slow and 2.87% at fast (make mismatch, extracted core, DAC in 1.5 um fingers), so the 3.5% aim is met at both; with the earlier 0.5 um DAC fingers slow read 4.55%.
      - trim at every corner; make mismatch (10 samples at slow and fast, doc/notes/mismatch.rst)
    * - C5, D2
-     - The reference noise frozen at each resample decides the hold capacitors. From .noise in the sampling state at the slow corner (schematic, benches/isrc_noise.sp), one draw a phase at N = 64 gives 1.9 fF at Cx = 1 pF and 3.4 fF at 2 pF. Most of it comes from the reference and the DAC's own diode, much of it flicker noise between 1 and 100 kHz.
+     - The reference noise frozen at each resample decides the hold capacitors. From .noise in the sampling state at the slow corner (schematic, benches/isrc_noise.sp), one draw a phase at N = 64 gives 1.9 fF at Cx = 1 pF and 3.5 fF at 2 pF. Most of it comes from the reference and the DAC's own diode, much of it flicker noise between 1 and 100 kHz.
      - serious
-     - Hold capacitance and degeneration cannot reach 1 fF within the area and the wake-up, and a filtered DAC gate line needs megohms that leak. The sequence is changed instead: each phase at N = 8 or more is split into sub-phases of four periods, interleaved offset, reference and sensor, each with a fresh sample. With the same spectrum that gives 0.29 fF at 1 pF and 0.67 fF at 2 pF at N = 64, for a conversion 10% longer. The hold capacitors stay as drawn. The sub-phases are part of the sequencer's completion, and the model must draw one error a sub-phase (reference_noise stays open).
+     - Hold capacitance and degeneration cannot reach 1 fF within the area and the wake-up, and a filtered DAC gate line needs megohms that leak. The sequence is changed instead: each phase at N = 8 or more is split into sub-phases of four periods, interleaved offset, reference and sensor, each with a fresh sample. With the same spectrum that gives 0.29 fF at 1 pF and 1.0 fF at 2 pF at N = 64 (at the 1 fF line, not under it; parts of two periods give 0.52 fF), for a conversion 10% longer. The hold capacitors stay as drawn. The sub-phases are part of the sequencer's completion, and the model must draw one error a sub-phase (reference_noise stays open).
      - make reference-noise (recorded in doc/notes/reference-noise.rst); resolution, open
    * - C6
      - No bench showed the sources' compliance (R4).
