@@ -25,6 +25,11 @@ Cx3 dx3 sx3_top {8*cx_step}
 Sx3d drx dx3 sx3 0 sensor_switch
 Sx3s sx3_top sense sx3 0 sensor_switch
 
+* trapezoidal integration: a quarter fewer Newton iterations than gear, for M
+* within 0.03 fF (bench-solver-cost.rst); the last .option of a name wins over
+* the corner's
+.option method=trap
+
 * phases from tb/dapcdc_bench_ctl.sv on a 1 MHz bench clock in the event
 * domain, which the control stops while the loop runs; reset and run follow
 * the opening of the hold switches by one sequencer clock, as dapcdc_seq

@@ -104,14 +104,9 @@ def test_sensor_row_needs_even_rising_steps():
             runs.sensor_row(bad)
 
 
-def test_solver_header_sets_options_in_place(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.lib models.lib mos_tt\n.option seed=1 method=gear reltol=1e-5 trtol=3\n")
-    text = runs.solver_header(header, tmp_path, runs.FIRST_OPTIONS, "first.spice").read_text()
-    assert ".option seed=1 method=trap reltol=1e-5 trtol=3\n" in text
-    text = runs.solver_header(header, tmp_path, runs.RETRY_OPTIONS, "retry.spice").read_text()
-    assert ".option seed=1 method=gear reltol=1e-5 trtol=1 xtrtol=1\n" in text
-    assert text.count(".option") == 1 and ".lib models.lib mos_tt" in text
-    header.write_text("* no options\n")
-    with pytest.raises(MeasureError):
-        runs.solver_header(header, tmp_path, runs.RETRY_OPTIONS, "retry.spice")
+def test_retry_options_follow_the_bench_own():
+    text = runs.deck_text((1.0,), "/h", "/c", "/p", 10, options=runs.RETRY_OPTIONS)
+    own = text.index(".option method=trap")
+    retry = text.index(f".option {runs.RETRY_OPTIONS}")
+    assert own < retry < text.index(".control")
+    assert ".option method=gear" not in runs.deck_text((1.0,), "/h", "/c", "/p", 10)

@@ -18,20 +18,20 @@ a conversion is set by the number of decisions, 10 a phase at N = 4. The ramps
 between decisions cost little.
 
 What a step costs is set by the devices that the solver evaluates at every
-Newton iteration. In one conversion at tt (the accuracy deck at Cx = 1 pF,
-with ``rusage all``) 452 of the 517 s of the transient went to loading the
+Newton iteration. In one conversion at tt (CI's accuracy deck at Cx = 1 pF,
+extracted core, other blocks schematic, rerun with ``rusage all``) 452 of the 517 s of the transient went to loading the
 matrix, for 108,283 iterations at 31,397 time points (9,341 rejected), and
 about 600 time points fell within 300 ns of each phi1 edge. The extracted
 core then held 226 of the 434 transistors, 142 of them the DAC's 0.5 um
 fingers, which the extraction keeps as separate devices. With 1.5 um fingers
 (46 devices, isrc-trim-range.rst) the same deck took 315 s of CPU against 465
 to 515 s for the old core run beside it, with the same number of time points.
-Three solver settings were tried on the same deck with the old core (one run
-each, side by side): chgtol = 1e-13 halved the time but broke the loop (two
+Three solver settings were tried on the same deck with the old extracted core
+(one run each, side by side): chgtol = 1e-13 halved the time but broke the loop (two
 periods in a phase of four); abstol = 1e-12 appended to the option line left
 the iteration count as it was; trtol = 7 took 19% fewer iterations and moved M
 by 0.008 fF, but in a whole CI run it had stopped the accuracy decks at tt and
-slow (below). The trapezoidal rule, with the new core, took 23% fewer
+slow (below). The trapezoidal rule, with the new extracted core, took 23% fewer
 iterations than gear at tt (83,577 against 108,480; 226 s against 315 s of
 CPU) and moved M by 0.021 fF at tt, 0.010 fF at slow and 0.018 fF at fast
 (Cx = 1 pF), so the conversion decks now integrate with it and fall back to

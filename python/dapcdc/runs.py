@@ -1,5 +1,6 @@
-"""Conversions of benches/conversion.sp: one offset and one reference phase shared by a
-row of sensor values, in one single-thread ngspice run."""
+"""Conversions of benches/conversion.sp, each deck one single-thread ngspice run: a whole
+conversion for each sensor value, or one offset and one reference phase shared by a row
+of them."""
 
 import os
 import re
@@ -39,8 +40,13 @@ def sensor_row(cases_pf):
     return float(cases[0]), step
 
 
-def deck_text(cases_pf, header, netlist, root, max_step_ns, periods=PERIODS, shared=False):
-    """The conversion deck for a row of sensor values, with the corner's header and netlist."""
+def deck_text(cases_pf, header, netlist, root, max_step_ns, periods=PERIODS, shared=False,
+              options=""):
+    """The conversion deck for a row of sensor values, with the corner's header and netlist.
+
+    options go on an .option line after the bench's own, so they win over it and
+    over the corner's.
+    """
     first, step = sensor_row(cases_pf)
     text = BENCH.read_text()
     title, _, rest = text.partition("\n")
@@ -56,47 +62,18 @@ def deck_text(cases_pf, header, netlist, root, max_step_ns, periods=PERIODS, sha
         f".include {header}",
         f".include {netlist}",
         body,
+        f".option {options}" if options else "",
         f".param cx_first={first:.6g}p cx_step={step:.6g}p",
         ".control" + control,
     ])
 
 
-# The conversions integrate with the trapezoidal rule, which took a quarter
-# fewer Newton iterations than gear in one conversion at Cx = 1 pF at tt, slow
-# and fast and moved M by 0.010 to 0.021 fF (bench-solver-cost.rst). A run
-# that stops with "timestep too small" is run again once with gear, a tighter
-# truncation tolerance and a 10 ns step limit. The stop comes at a comparator
-# decision or a drive step, at no repeatable point.
-FIRST_OPTIONS = {"method": "trap"}
-RETRY_OPTIONS = {"method": "gear", "trtol": "1", "xtrtol": "1"}
+# A run that stops with "timestep too small" is run again once with gear, a
+# tighter truncation tolerance and a 10 ns step limit, in place of the deck's own
+# trapezoidal integration. The stop comes at a comparator decision or a drive
+# step, at no repeatable point.
+RETRY_OPTIONS = "method=gear trtol=1 xtrtol=1"
 RETRY_STEP_NS = 10
-
-
-def solver_header(header, folder, options, name):
-    """A copy of the corner's header whose .option line carries options.
-
-    A key already on the line takes the new value in place; the others are
-    appended.
-    """
-    text = Path(header).read_text()
-    line = re.compile(r"(?mi)^(\.options?\b.*)$")
-    found = line.search(text)
-    if not found:
-        raise MeasureError(f"{header} has no .option line")
-    option_line = found.group(1)
-    for key, value in options.items():
-        setting = re.compile(rf"(?i)(?<=\s){key}\s*=\s*\S+")
-        if setting.search(option_line):
-            option_line = setting.sub(f"{key}={value}", option_line)
-        else:
-            option_line = f"{option_line} {key}={value}"
-    path = folder / name
-    path.write_text(text[:found.start()] + option_line + text[found.end():])
-    return path.resolve()
-
-
-def describe(options):
-    return " ".join(f"{key}={value}" for key, value in options.items())
 
 
 def simulate(cases_pf, folder, max_step_ns, periods, shared):
@@ -105,12 +82,11 @@ def simulate(cases_pf, folder, max_step_ns, periods, shared):
     (folder / ".spiceinit").write_text(SPICEINIT.format(
         osdi=Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi",
         root=Path.cwd()))
-    corner = os.environ["SIGNOFF_HEADER"]
-    header = solver_header(corner, folder, FIRST_OPTIONS, "header.spice")
+    options = ""
     for attempt in range(2):
         (folder / "conversion.sp").write_text(deck_text(
-            cases_pf, header, os.environ["SIGNOFF_NETLIST"], Path.cwd(), max_step_ns, periods,
-            shared))
+            cases_pf, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path.cwd(),
+            max_step_ns, periods, shared, options))
         log = folder / "conversion.log"
         with log.open("w") as out:
             result = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=folder, stdout=out,
@@ -118,11 +94,10 @@ def simulate(cases_pf, folder, max_step_ns, periods, shared):
         text = log.read_text(errors="replace")
         stalled = "Timestep too small" in text
         if attempt == 0 and stalled:
-            print(f"{folder.name}: timestep too small, run again with {describe(RETRY_OPTIONS)} "
-                  f"and a {RETRY_STEP_NS} ns step limit")
+            print(f"{folder.name}: timestep too small, run again with {RETRY_OPTIONS} and a "
+                  f"{RETRY_STEP_NS} ns step limit")
             (folder / "conversion.log").rename(folder / "first_try.log")
-            header = solver_header(corner, folder, RETRY_OPTIONS, "retry_header.spice")
-            max_step_ns = RETRY_STEP_NS
+            options, max_step_ns = RETRY_OPTIONS, RETRY_STEP_NS
             continue
         break
     if result.returncode != 0 or stalled or re.search(r"simulation\(s\) aborted", text):
