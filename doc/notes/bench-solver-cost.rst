@@ -39,7 +39,11 @@ gear on a retry. It had aborted on DRX in the first cut with reltol = 1e-4
 (phase-latch-solver.rst); with reltol = 1e-5 it ran clean at all three
 corners. The convert bench took it too: the same counts at tt, slow and fast
 (signoff sim, the three corners side by side, 300 to 320 s of CPU each), and
-CI's CPU time fell from 7,440 s to 6,513 s. The other benches keep gear.
+CI's CPU time fell from 7,440 s to 6,513 s. trtol = 7 on top of trap stopped
+with "timestep too small" in three of the seven decks started (fast 1 pF,
+slow 0.5 pF, inl at 1.32 V; accuracy and inl through signoff sim, extracted
+core), and each stop costs a retry, so trtol stays at
+3. The other benches keep gear.
 
 The 1 ns step limit of the first cut was there because the run stopped with
 "timestep too small" at the slow corner. The stop is at the comparator's first
@@ -100,9 +104,9 @@ between the shared phases and each sensor phase. That put about 3.5 fF at
 1.0 pF and 7.5 fF at 1.5 pF on M C_ref (tt), in proportion to each value's
 distance from the first: a gain error, which the inl bench's best-fit line removes. The
 convert and wake benches keep the sequencer and stop at DONE. The CPU time of
-one conversion and of the whole of CI is in the README. The final CI run took
-6,513 s of CPU, 6.27 times one run of the first cut's deck timed beside it
-(1,039 s), against an aim of five times: the accuracy bench's nine whole
+one conversion and of the whole of CI is in the README. The final CI run (commit abb7629) took
+7,042 s of CPU, 6.36 times one run of the first cut's deck timed beside it
+(1,107 s), against an aim of five times: the accuracy bench's nine whole
 conversions, the inl bench's two decks of eight phases and the convert bench's
 three conversions are about nine tenths of it. What is left to try is fewer
 steps at each decision. A window of 200 ns around one decision at tt (trap,

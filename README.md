@@ -64,7 +64,7 @@ doc/notes:
 ## Results
 
 Every figure below comes from the final run of .ci/run (`make check`, then
-`signoff run` on both configurations) on a clean clone of commit cd8c310, on
+`signoff run` on both configurations) on a clean clone of commit abb7629, on
 2026-12-20. In every bench the core (dapcdc_isrc and dapcdc_integrator) is its
 extracted layout, and the other blocks (bias, comparator, phase logic, capsel)
 are schematics; signoff labels such a figure "on the schematic", since not
@@ -116,14 +116,16 @@ reference noise (reference-noise.rst) and one conversion at N = 64 at fast
 
 | Run | CPU time (user + system) | Wall time |
 |---|---|---|
-| .ci/run, the run above, 8 cores | 6,513 s (109 CPU-minutes) | 20 min 49 s |
-| the landed conversion deck (benches/conversion.sp of commit 1b29f4b) at tt, Cx = 1 pF, timed beside it | 1,039 s | 19 min 52 s |
+| .ci/run, the run above, 8 cores (`/usr/bin/time -v bash .ci/run`) | 7,042 s (117 CPU-minutes) | 20 min 24 s |
+| the landed conversion deck (benches/conversion.sp of commit 1b29f4b) at tt, Cx = 1 pF, timed beside it | 1,107 s | 19 min 44 s |
 | one conversion at N = 4 now (the accuracy deck at tt, 1 pF, with trap), timed beside one other ngspice run | 226 s | 3 min 46 s |
 
-CI's CPU time is 6.27 times that of one run of the landed deck, against the
-aim of at most five times, and 109 CPU-minutes against about 100: this is
-open (signoff/pending, ci_cpu). On a 2-core host of this speed CI would take
-at least 55 minutes. The accuracy, inl and convert benches take about nine tenths
+CI's CPU time is 6.36 times that of one run of the landed deck, against the
+aim of at most five times, and 117 CPU-minutes against about 100: this is
+open (signoff/pending, ci_cpu). The run before it, on commit cd8c310 with the
+same benches, took 6,513 s beside a reference run of 1,039 s (6.27 times), so
+the host moves these figures by several percent. On a 2-core host of this
+speed CI would take about an hour. The accuracy, inl and convert benches take about nine tenths
 of it; their cost is set by the roughly 600 time points that the phase logic
 takes at each comparator decision (bench-solver-cost.rst). Hosts differ up
 to five times in ngspice speed, so compare these figures as ratios.
