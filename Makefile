@@ -10,16 +10,22 @@ KIT = $(PDK_ROOT)/ihp-sg13g2
 SEQ_SOURCES = rtl/dapcdc_seq.sv
 COSIM = build/sim/dapcdc_seq_cosim.vvp
 BENCH_CTL = build/sim/dapcdc_bench_ctl.vvp
+MODEL_SOURCES = model/dapcdc_pm.sv
+MODEL_BENCH = build/sim/dapcdc_model_tb.vvp
 
-.PHONY: all rtl test signoff check convert clean droop-leakage reference-noise crossed mismatch long-conversion
+.PHONY: all rtl test signoff check convert flow clean droop-leakage reference-noise crossed mismatch long-conversion linearity
 
 all: rtl
 
-rtl: $(COSIM) $(BENCH_CTL)
+rtl: $(COSIM) $(BENCH_CTL) $(MODEL_BENCH)
 
 $(COSIM): tb/dapcdc_seq_cosim.sv $(SEQ_SOURCES)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ -s dapcdc_seq_cosim $^
+
+$(MODEL_BENCH): tb/dapcdc_model_tb.sv $(SEQ_SOURCES) $(MODEL_SOURCES)
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ -s dapcdc_model_tb $^
 
 $(BENCH_CTL): tb/dapcdc_bench_ctl.sv
 	mkdir -p $(dir $@)
@@ -40,9 +46,23 @@ check: test
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@$(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory missed-cases
+
+# sensor cases that the model missed in the last sign-off run (tests/cases)
+MISSED = $(wildcard build/signoff/dapcdc/spec/cases/*/cases_missed.txt)
+
+.PHONY: missed-cases
+missed-cases:
+	@echo "== sensor cases missed through the model ($(words $(MISSED)) corners run)"
+	@test -n "$(MISSED)" || { echo "no sensor case results in build/signoff/dapcdc" >&2; exit 1; }
+	@cat $(MISSED)
 
 convert: all layout
 	$(SIGNOFF) sim signoff/dapcdc.toml convert --corner tt
+
+# sequencer through the stock OpenROAD flow, then its four figures
+flow:
+	bash flow/run.sh build/flow
 
 # drawn core; the kit's PCells need the Python that carries the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
@@ -101,3 +121,61 @@ mismatch: all layout
 
 long-conversion: all layout
 	$(call record,long:fast,)
+
+# the model's linearity at N = 64, tt, for the datasheet's INL plot
+linearity: all layout
+	$(call record,linearity:tt,)
+	mkdir -p $(dir $(LINEARITY))
+	cp build/records/linearity_tt/spec/linearity/tt/linearity.csv $(LINEARITY)
+
+# datasheet: the results table from the last sign-off run, and its plots
+.PHONY: datasheet plots
+
+# SIGNOFF_TREE is the tree that ran signoff, such as a CI clone, whose
+# configurations and pending list go with its values
+SIGNOFF_TREE ?= .
+DATASHEET_RUN ?= signoff run on $(shell git -C $(SIGNOFF_TREE) rev-parse --short HEAD)
+
+datasheet:
+	env PYTHONPATH=python $(PYTHON) -m dapcdc.datasheet --root $(SIGNOFF_TREE) \
+	    --run "$(DATASHEET_RUN)" --out doc/datasheet_results.rst
+
+# The plots' runs stay in build/plots, each named with its command and tree in
+# NAME.run; remove that file to run it again. The inl run is two long decks.
+PLOTS = build/plots
+LINEARITY ?= build/model/linearity.csv
+TREE = git rev-parse --short HEAD; git diff-index --quiet HEAD -- || echo "with uncommitted changes"
+
+define plot_run
+	@mkdir -p $(PLOTS)
+	@rm -rf $(PLOTS)/$(1) $(PLOTS)/$(1).run
+	(echo "signoff sim $(2) on"; $(TREE)) | paste -sd' ' > $(PLOTS)/$(1).run.new
+	$(SIGNOFF) sim -j 1 $(2) --out $(PLOTS)/$(1) > $(PLOTS)/$(1).log 2>&1 \
+	    || (tail -20 $(PLOTS)/$(1).log; exit 1)
+	mv $(PLOTS)/$(1).run.new $(PLOTS)/$(1).run
+endef
+
+comma = ,
+
+$(PLOTS)/waves.run: | $(COSIM) layout
+	$(call plot_run,waves,$(RECORDS) waves --corner tt)
+
+$(PLOTS)/trim.run: | layout
+	$(call plot_run,trim,$(RECORDS) trim --corner tt$(comma)slow$(comma)fast --samples 0)
+
+$(PLOTS)/inl.run: | $(BENCH_CTL) layout
+	$(call plot_run,inl,signoff/dapcdc.toml inl --corner tt --at vdd=1.08$(comma)1.32)
+
+PLOT = env PYTHONPATH=python $(PYTHON) -m dapcdc.plots
+
+doc/dapcdc_conversion.png: $(PLOTS)/waves.run python/dapcdc/plots.py
+	$(PLOT) conversion $(PLOTS)/waves $@
+
+doc/dapcdc_trim.png: $(PLOTS)/trim.run python/dapcdc/plots.py
+	$(PLOT) trim $(PLOTS)/trim $@
+
+# plots.py stops with a message while the model's file is missing
+doc/dapcdc_inl.png: $(PLOTS)/inl.run $(wildcard $(LINEARITY)) python/dapcdc/plots.py
+	$(PLOT) inl $(PLOTS)/inl $(LINEARITY) $@
+
+plots: doc/dapcdc_conversion.png doc/dapcdc_trim.png doc/dapcdc_inl.png

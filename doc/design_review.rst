@@ -7,8 +7,7 @@ second reading of the plan added two cases (S1, S2). After the first cut
 landed, its netlists, benches and results were read as at a design review
 (C1 to C10), and the changed plan for the drawn core and the model was read
 again (D1 to D4). Each finding is kept here with the run or test that covers
-it. An open item is on the pending list, signoff/pending. D1, D3 and C9 concern
-the model and the sequencer, which are not built yet, and are on that list.
+it. An open item is on the pending list, signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -57,23 +56,23 @@ the model and the sequencer, which are not built yet, and are on that list.
    * - R8
      - The noise budget missed the sampled reference and the reset sample.
      - moderate
-     - Both are in the budget. The sampled reference is settled by C5. The model must draw both.
-     - resolution (open, the model is not built)
+     - Both are in the budget. The sampled reference is settled by C5. The model draws both, each from .noise of the blocks at the corner: one current error a part (common and per side) and one error of the loop term a reset release.
+     - resolution at slow (model, 0.94 fF at 2 pF)
    * - R9
      - A chattering loop or a lost edge reads as a valid count.
      - moderate
-     - dapcdc_seq raises ERR when a phase ends in fewer than 32 N clocks or times out.
-     - logic bench (open, not built)
+     - dapcdc_seq raises ERR with zero counts when a part times out (2^14 clocks) or ends faster than the shortest real period (C9).
+     - logic bench: a stuck and a chattering loop
    * - S1
      - A START after a long idle wait converts with hold capacitors that leaked for milliseconds, and the 3 us resample is too short to recover.
      - serious
      - dapcdc_seq keeps the hold switches closed and the replicas on while idle and in power-down, so the held gates are refreshed until a phase starts.
-     - convert starts 1 us after READY. A run after a long idle wait is not built (open, idle_start).
+     - logic bench: the hold switches and the reset are checked at every idle clock, and a conversion after 20,000 idle clocks must give the first conversion's counts
    * - S2
      - Reference noise frozen at each resample is not averaged by N.
      - serious
      - Settled by C5 and D2.
-     - resolution (open, the model is not built)
+     - resolution at slow (model)
    * - C1
      - droop, stability and trim fed the current sources or the integrator from ideal currents and held SENSE at an ideal 0.45 V, so the figures missed the reference's spread and the real V_X of each corner.
      - serious
@@ -102,8 +101,8 @@ the model and the sequencer, which are not built yet, and are on that list.
    * - C5, D2
      - The reference noise frozen at each resample decides the hold capacitors. From .noise in the sampling state at the slow corner (schematic, benches/isrc_noise.sp), one draw a phase at N = 64 gives 1.9 fF at Cx = 1 pF and 3.5 fF at 2 pF. Most of it comes from the reference and the DAC's own diode, much of it flicker noise between 1 and 100 kHz.
      - serious
-     - Hold capacitance and degeneration cannot reach 1 fF within the area and the wake-up, and a filtered DAC gate line needs megohms that leak. The sequence is changed instead: each phase at N = 8 or more is split into sub-phases of four periods, interleaved offset, reference and sensor, each with a fresh sample. With the same spectrum that gives 0.29 fF at 1 pF and 1.0 fF at 2 pF at N = 64 (at the 1 fF line, not under it; parts of two periods give 0.52 fF), for a conversion 10% longer. The hold capacitors stay as drawn. The sub-phases are part of the sequencer's completion, and the model must draw one error a sub-phase (reference_noise stays open).
-     - make reference-noise (recorded in doc/notes/reference-noise.rst); resolution, open
+     - Hold capacitance and degeneration cannot reach 1 fF within the area and the wake-up, and a filtered DAC gate line needs megohms that leak. The sequence is changed instead: each phase at N = 8 or more is split into parts of four periods, interleaved offset, reference and sensor, each with a fresh sample. With the same spectrum that gives 0.29 fF at 1 pF and 1.0 fF at 2 pF at N = 64 (at the 1 fF line, not under it; parts of two periods give 0.52 fF), for a conversion 10% longer. The hold capacitors stay as drawn. dapcdc_seq runs the parts, and the model draws one error a part. The parts' quantization is coherent with the noise off (model-linearity.rst).
+     - make reference-noise (recorded in doc/notes/reference-noise.rst); resolution at slow, from the model with its noise at 1 and 2 pF (0.60 and 0.94 fF); logic bench at N = 2 to 256
    * - C6
      - No bench showed the sources' compliance (R4).
      - moderate
@@ -119,6 +118,21 @@ the model and the sequencer, which are not built yet, and are on that list.
      - minor
      - Four instances each, as drawn.
      - trim_mismatch; make mismatch (doc/notes/mismatch.rst)
+   * - C9
+     - The short-phase floor of 32 N clocks sat close to a working converter's offset phase at fast and 85 C with a high trim code.
+     - moderate
+     - The floor is derived in dapcdc_seq from the lowest supply, C_off, C_ref and C_int at their low ends, the largest current (code 15 at fast and 85 C, plus 5%) and the largest g_m: 28 clocks a period. A first derivation from the drive term alone (18 clocks) let a loop chattering at the blanking time pass (sequencer-short-floor.rst). START passes a two-flop synchroniser.
+     - logic bench: a conversion at the derived extreme (32 clocks a period) without ERR, a chattering loop (16 clocks a period) with ERR
+   * - D1
+     - The planned model left out the integrator term and counted the loop delay once, about half the half period at fast.
+     - serious
+     - model/dapcdc_pm.sv uses AVDD C_sel / I + 2 (C_in + C_int) / g_m + 2 t_d, with every parameter from block simulations at the corner, one frozen current error a part and one frozen loop-term error a reset release. Its first version missed by 2.8 to 3.5% because a part's first half period carries half the loop term; the model now has that term (model-first-period.rst).
+     - model_agreement at every corner (0.274% tt, 0.39% fast; model bench)
+   * - D3
+     - The model's transistor side, extraction, DRC, LVS and the flow would take CI past its time.
+     - moderate
+     - The model bench's transistor side is one offset and one reference phase at N = 4 after the wake-up, about 200 s of CPU a corner. The flow runs on two cores. CI's CPU time is still over its aim (C7).
+     - README (CPU time of CI and of each new bench)
    * - D4
      - The extracted core is flat, so benches that held the isrc or the integrator, or reached a net by hierarchy, would run the schematic or stop.
      - moderate

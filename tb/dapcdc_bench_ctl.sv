@@ -1,7 +1,8 @@
 // Bench control for dapcdc conversions without the sequencer: a wake-up from
 // power-down as dapcdc_seq times it, then one conversion (offset, reference and
 // sensor phase) for each sensor value, or, with +shared=1, one offset and one
-// reference phase followed by one sensor phase for each value. Each phase
+// reference phase followed by one sensor phase for each value. With
+// +phases=2 it runs the offset and reference phases alone. Each phase
 // resets and resamples for 3 us, and its run ends at the N-th phi1 rise that
 // follows the forced one, so no run window has to be guessed for a corner.
 // The deck maps the sensor index to a capacitance, delays reset and run by
@@ -22,7 +23,7 @@ module dapcdc_bench_ctl (
     logic       clk, phi;
     logic       pd, rst, smp, run, sel_ref, sel_x, done, clock_on;
     logic [3:0] sensor;
-    int         periods, sensors, shared;
+    int         periods, sensors, shared, phases;
 
     assign {clk, phi} = in;
     assign out = {pd, rst, smp, run, sel_ref, sel_x, sensor, done, clock_on};
@@ -69,6 +70,8 @@ module dapcdc_bench_ctl (
             sensors = 1;
         if (!$value$plusargs("shared=%d", shared))
             shared = 0;
+        if (!$value$plusargs("phases=%d", phases))
+            phases = 3;
 
         repeat (POWER_UP) @(posedge clk);
         pd = 1'b0;
@@ -79,7 +82,8 @@ module dapcdc_bench_ctl (
                 phase(1'b0, 1'b0, k);
                 phase(1'b1, 1'b0, k);
             end
-            phase(1'b0, 1'b1, k);
+            if (phases > 2)
+                phase(1'b0, 1'b1, k);
         end
         $display("phases_done_ns = %0.3f", $realtime);
         done = 1'b1;

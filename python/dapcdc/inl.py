@@ -19,12 +19,24 @@ from dapcdc.runs import run_row
 CASES_PF = tuple(np.round(np.linspace(0.2, 2.0, 6), 2))
 
 
+def write_points(folder, measured):
+    """Keep each point in the run folder for the datasheet's plot, not in the log, where
+    signoff would judge it."""
+    if not folder.is_dir():
+        return
+    lines = ["vdd_v,cx_pf,measured_ff"]
+    lines += [f"{os.environ['SIGNOFF_VDD']},{c_x_pf:.2f},{c_measured * 1e15:.6f}"
+              for c_x_pf, c_measured in zip(CASES_PF, measured)]
+    (folder / "inl_points.csv").write_text("\n".join(lines) + "\n")
+
+
 def main():
     try:
         ms, extra, missing = run_row(CASES_PF, Path(os.environ["SIGNOFF_DIR"]) / "row",
                                      shared=True)
         measured = np.asarray(ms) * C_REF_F
         inl = inl_ff(np.asarray(CASES_PF) * 1e-12, measured)
+        write_points(Path(os.environ["SIGNOFF_DIR"]), measured)
     except (MeasureError, KeyError) as error:
         print(f"inl: {error}", file=sys.stderr)
         return 1
