@@ -19,6 +19,7 @@ DRAWN = "dapcdc_core"
 # The model and the sequencer's rows simulate no netlist at all.
 ROW_VIEWS = {
     "resolution": "model",
+    "sensor_cases": "model",
     "model_agreement": "model against extracted core",
     "logic_bench": "RTL with the model",
     "logic_reset": "RTL",
