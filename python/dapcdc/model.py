@@ -102,18 +102,10 @@ def read_results(text, names):
 
 def read_spectrum(path):
     """Frequency and value columns of a wrdata file of one real vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable ({error})") from None
-    if data.shape[1] != 2 or data.shape[0] < 2:
-        raise MeasureError(f"{path}: {data.shape[1]} columns, 2 expected")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: a value is not finite or the frequency does not rise")
-    return data[:, 0], data[:, 1]
+    freq, wave = read_wrdata(path, ("value",))
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError(f"{path}: the frequency does not rise")
+    return freq, wave["value"]
 
 
 # measurements
@@ -420,38 +412,7 @@ def transistor_periods(folder, periods=PERIODS):
     """Mean phi period of an offset and a reference phase of the conversion deck."""
     if not (Path.cwd() / runs.CONTROL).is_file():
         raise MeasureError(f"{runs.CONTROL} is missing; run make rtl")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(runs.SPICEINIT.format(
-        osdi=Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi",
-        root=Path.cwd()))
-    options, max_step_ns = "", 100
-    for attempt in range(2):
-        text = runs.deck_text((C_X_PF,), os.environ["SIGNOFF_HEADER"],
-                              os.environ["SIGNOFF_NETLIST"], Path.cwd(), max_step_ns, periods,
-                              False, options)
-        # the offset and reference phases alone
-        text, count = re.subn(r'"\+shared=0"', '"+shared=0" "+phases=2"', text)
-        if count != 1:
-            raise MeasureError("the conversion deck has no +shared plusarg to follow")
-        (folder / "conversion.sp").write_text(text)
-        (folder / "conversion.dat").unlink(missing_ok=True)
-        log = folder / "conversion.log"
-        with log.open("w") as out:
-            result = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=folder, stdout=out,
-                                    stderr=subprocess.STDOUT, check=False)
-        output = log.read_text(errors="replace")
-        stalled = "Timestep too small" in output
-        if attempt == 0 and stalled:
-            print(f"{folder.name}: timestep too small, run again with {runs.RETRY_OPTIONS}")
-            log.rename(folder / "first_try.log")
-            options, max_step_ns = runs.RETRY_OPTIONS, runs.RETRY_STEP_NS
-            continue
-        break
-    if result.returncode != 0 or stalled or re.search(r"simulation\(s\) aborted", output):
-        raise MeasureError(f"ngspice failed, see {log}")
-    if "phases_done_ns" not in output:
-        raise MeasureError(f"the phase control did not finish, see {log}")
-    time, wave = read_wrdata(folder / "conversion.dat", ("phi", "run"))
+    time, wave = runs.run_deck((C_X_PF,), folder, 100, periods, False, phases=2)
     means, intervals = phase_periods(time, wave["phi"], wave["run"], periods)
     if len(means) != 2:
         raise MeasureError(f"{len(means)} run windows, 2 expected")

@@ -41,11 +41,11 @@ def sensor_row(cases_pf):
 
 
 def deck_text(cases_pf, header, netlist, root, max_step_ns, periods=PERIODS, shared=False,
-              options=""):
+              options="", phases=3):
     """The conversion deck for a row of sensor values, with the corner's header and netlist.
 
     options go on an .option line after the bench's own, so they win over it and
-    over the corner's.
+    over the corner's. phases = 2 runs the offset and reference phases alone.
     """
     first, step = sensor_row(cases_pf)
     text = BENCH.read_text()
@@ -54,7 +54,7 @@ def deck_text(cases_pf, header, netlist, root, max_step_ns, periods=PERIODS, sha
     body = body.replace("$ROOT", str(root))
     body = re.sub(r'"\+periods=\d+"', f'"+periods={periods}"', body)
     body = re.sub(r'"\+sensors=\d+"', f'"+sensors={len(cases_pf)}"', body)
-    body = re.sub(r'"\+shared=\d+"', f'"+shared={int(shared)}"', body)
+    body = re.sub(r'"\+shared=\d+"', f'"+shared={int(shared)}" "+phases={phases}"', body)
     body = re.sub(r"(?m)^\.csparam maxstep=.*$", f".csparam maxstep={max_step_ns}n", body)
     # the last .param of a name wins, so the row goes after the bench's own
     return "\n".join([
@@ -76,8 +76,8 @@ RETRY_OPTIONS = "method=gear trtol=1 xtrtol=1"
 RETRY_STEP_NS = 10
 
 
-def simulate(cases_pf, folder, max_step_ns, periods, shared):
-    """Run one deck in folder; return the phase times and the edge faults."""
+def run_deck(cases_pf, folder, max_step_ns, periods, shared, phases=3):
+    """Run one deck in folder; return the time and the phi and run waveforms."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(
         osdi=Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi",
@@ -86,7 +86,8 @@ def simulate(cases_pf, folder, max_step_ns, periods, shared):
     for attempt in range(2):
         (folder / "conversion.sp").write_text(deck_text(
             cases_pf, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path.cwd(),
-            max_step_ns, periods, shared, options))
+            max_step_ns, periods, shared, options, phases))
+        (folder / "conversion.dat").unlink(missing_ok=True)
         log = folder / "conversion.log"
         with log.open("w") as out:
             result = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=folder, stdout=out,
@@ -104,7 +105,12 @@ def simulate(cases_pf, folder, max_step_ns, periods, shared):
         raise MeasureError(f"ngspice failed, see {log}")
     if "phases_done_ns" not in text:
         raise MeasureError(f"the phase control did not finish, see {log}")
-    time, wave = read_wrdata(folder / "conversion.dat", ("phi", "run"))
+    return read_wrdata(folder / "conversion.dat", ("phi", "run"))
+
+
+def simulate(cases_pf, folder, max_step_ns, periods, shared):
+    """Run one deck in folder; return the phase times and the edge faults."""
+    time, wave = run_deck(cases_pf, folder, max_step_ns, periods, shared)
     return phase_times(time, wave["phi"], wave["run"], periods)
 
 
