@@ -51,6 +51,9 @@ the parts as they do over the periods. Sixteen parts at N = 64 bring the error
 to 0.29 fF at 1 pF and 1.0 fF at 2 pF, for a conversion about 10% longer, and
 interleaving also puts the flicker noise to the frozen errors' common part,
 which cancels. At N = 4 a phase is one part, so the transistor benches do not
-change. The hold capacitors stay as drawn. The split is part of the
-sequencer's completion and the model must draw one frozen error a part; until
-then this item stays open in signoff/pending (reference_noise).
+change. The hold capacitors stay as drawn. dapcdc_seq now runs the parts,
+and the model draws one frozen error a part. The resolution row, which runs
+the model with its noise from .noise of the blocks at the slow corner, gives
+0.60 fF at 1 pF and 0.94 fF at 2 pF at N = 64 (model, CI on 87d87af). The
+model draws the parts' errors independently, where the spectrum above keeps
+some of them correlated, so the two estimates differ in that part.

@@ -52,8 +52,9 @@ for its users.
 ## Results
 
 Every figure below comes from the final run of .ci/run (`make check`, then
-`signoff run` on both configurations) on a clean clone of commit 87d87af, on
-2026-12-21. dapcdc ends in SIGNOFF PASS. dapcdc_core ends in SIGNOFF OPEN, and
+`signoff run` on both configurations) on a clean clone of commit a01337e, on
+2026-12-21. The run before it, on 87d87af, gave the same figures in every
+row. dapcdc ends in SIGNOFF PASS. dapcdc_core ends in SIGNOFF OPEN, and
 its one open item is the droop row, which signoff holds open while
 dapcdc_bias, which feeds the drawn core in the bench, has no layout (a
 'tool:' row of signoff/pending). In every transistor bench the core is its
@@ -125,21 +126,23 @@ or missing edge; long-conversion.rst).
 
 | Run | CPU time (user + system) | Wall time |
 |---|---|---|
-| .ci/run, the run above, 8 cores (`/usr/bin/time -v bash .ci/run`) | 10,721 s (179 CPU-minutes) | 29 min 7 s |
-| the landed conversion deck (benches/conversion.sp of commit 1b29f4b) at tt, Cx = 1 pF, timed beside it | 1,388 s | 25 min 42 s |
-| the previous CI run (abb7629, without the model, resolution, cases and flow benches), beside its own reference run of 1,107 s | 7,042 s | 20 min 24 s |
+| .ci/run, the run above, 8 cores (`/usr/bin/time -v bash .ci/run`) | 8,787 s (146 CPU-minutes) | 24 min 36 s |
+| the landed conversion deck (benches/conversion.sp of commit 1b29f4b) at tt, Cx = 1 pF, timed beside it | 1,091 s | 20 min 58 s |
+| .ci/run on 87d87af, the same benches, beside its own reference run of 1,388 s | 10,721 s | 29 min 7 s |
+| .ci/run on abb7629, without the model, resolution, cases and flow benches, beside its own reference run of 1,107 s | 7,042 s | 20 min 24 s |
 
-CI's CPU time is 7.72 times that of one run of the landed deck, against the
-aim of at most five times, and 179 CPU-minutes against about 100: this is
-open (signoff/pending, ci_cpu). The benches added with the model, the flow and
-the sensor cases take about 2,300 s of it by the wall time of their run folders:
-the model bench 400 to 450 s a corner (its short transistor loop is most of
-it), the flow 350 s, the cases 110 to 140 s a corner and resolution 320 s. The
-accuracy, inl and convert benches still take about three quarters; their
-cost is set by the roughly 600 time points that the phase logic takes at each
-comparator decision (bench-solver-cost.rst). On a 2-core host of this speed
-CI would take about an hour and a half. Hosts differ up to five times in
-ngspice speed, so compare these figures as ratios.
+CI's CPU time is 8.05 times that of one run of the landed deck, against the
+aim of at most five times, and 146 CPU-minutes against about 100: this is
+open (signoff/pending, ci_cpu). The run on 87d87af, when the host ran
+slower (its reference run took 1,388 s), gave 7.72 times. The benches added with the model, the flow and the sensor cases
+take about 2,050 s of it by the wall time of their run folders: the model
+bench 365 to 452 s a corner (its short transistor loop is most of it), the
+flow 308 s, the cases 89 to 118 s a corner and resolution 209 s. The
+accuracy, inl and convert benches still take about 70%; their cost is set by
+the roughly 600 time points that the phase logic takes at each comparator
+decision (bench-solver-cost.rst). On a 2-core host of this speed CI would
+take about 75 minutes. Hosts differ up to five times in ngspice speed, so
+compare these figures as ratios.
 
 ## Known limits
 
