@@ -13,7 +13,7 @@ BENCH_CTL = build/sim/dapcdc_bench_ctl.vvp
 MODEL_SOURCES = model/dapcdc_pm.sv
 MODEL_BENCH = build/sim/dapcdc_model_tb.vvp
 
-.PHONY: all rtl test signoff check convert flow clean droop-leakage reference-noise crossed mismatch long-conversion linearity
+.PHONY: all rtl test signoff check convert flow clean droop-leakage reference-noise crossed mismatch long-conversion linearity parts
 
 all: rtl
 
@@ -121,6 +121,10 @@ mismatch: all layout
 
 long-conversion: all layout
 	$(call record,long:fast,)
+
+# one conversion through the sequencer at N = 8 (two parts a phase), tt
+parts: all layout
+	$(call record,parts:tt,--at nsel=2)
 
 # the model's linearity at N = 64, tt, for the datasheet's INL plot
 linearity: all layout

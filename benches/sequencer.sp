@@ -21,7 +21,11 @@ Crstn rstn 0 5f
 Cpd pd_pin 0 5f
 Cstart start 0 5f
 
-* N = 4
+* NSEL from nsel (N = 2^(nsel+1)); a row's 'at' may set it
+.param nsel=1
+Vnsel2 nsel2 0 {dvdd * floor(nsel / 4)}
+Vnsel1 nsel1 0 {dvdd * (floor(nsel / 2) - 2 * floor(nsel / 4))}
+Vnsel0 nsel0 0 {dvdd * (nsel - 2 * floor(nsel / 2))}
 .model to_d adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p)
 .model to_a dac_bridge(out_low=0 out_high={dvdd} t_rise=0.2n t_fall=0.2n)
 * d_cosim cannot take back a step of the sequencer, so its outputs carry a
@@ -30,7 +34,7 @@ Cstart start 0 5f
 * before the change stops the run with a time reversal.
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/dapcdc_seq_cosim.vvp"]
 + delay=20n
-Ain [rstn pd_pin start 0 0 dvdd phi_l] [d_rstn d_pd d_start d_n2 d_n1 d_n0 d_phi] to_d
+Ain [rstn pd_pin start nsel2 nsel1 nsel0 phi_l] [d_rstn d_pd d_start d_n2 d_n1 d_n0 d_phi] to_d
 Aseq [d_clk d_rstn d_pd d_start d_n2 d_n1 d_n0 d_phi]
 + [d_pda d_rsta d_smpa d_runa d_selr d_selx d_ready d_done d_err] seq
 Aout [d_pda d_rsta d_smpa d_runa d_selr d_selx d_ready d_done d_err]

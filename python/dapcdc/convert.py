@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from dapcdc.measure import (
-    MeasureError, average, conversion, crossings, error_ff, ratio, read_figures, read_wrdata,
+    MeasureError, average, crossings, error_ff, phase_times, ratio, read_figures, read_wrdata,
 )
 
 C_X_F = 1.0e-12
@@ -29,7 +29,10 @@ def main():
             raise MeasureError(f"{len(start)} START and {len(done)} DONE edges")
         # ngspice gives the current into the source's positive node
         iavdd = -average(time, wave["idd"], start[0], done[0])
-        _, extra, missing = conversion(time, wave["phi"], wave["run"], PERIODS)
+        # From N = 8 on the phases run as parts of four periods, three a round.
+        windows, extra, missing = phase_times(time, wave["phi"], wave["run"], PERIODS)
+        if len(windows) % 3:
+            raise MeasureError(f"{len(windows)} run windows, a multiple of 3 expected")
     except MeasureError as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1
