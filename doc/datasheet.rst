@@ -197,7 +197,7 @@ benches connect the sensor and C_ref as the sketch under Operation shows, with
 ground and the trim at code 8, and convert at N = 4. Every transistor bench
 simulates the extracted layout of dapcdc_core with the other analog blocks as
 schematics, which signoff itself labels "on the schematic" because dapcdc_bias
-has no layout. The results run is .ci/run on a clean clone of a01337e, in
+has no layout. The results run is .ci/run on a clean clone of 338ae2d, in
 which dapcdc ended in SIGNOFF PASS and dapcdc_core in SIGNOFF OPEN, whose one
 open item is its droop row: signoff holds that row open while dapcdc_bias,
 which feeds the drawn core in the bench, has no layout (0.135% against
@@ -211,6 +211,9 @@ A few further results come from runs outside CI, each recorded in a note:
 ==========================================  ===================  ==============================================
 Result                                      Value                View and run
 ==========================================  ===================  ==============================================
+one conversion at N = 8, 1 pF, tt, through  0.00 fF, counts      extracted core, other blocks schematic, and
+the sequencer (two parts a phase)           560, 1,804, 1,182    the sequencer, ``make parts`` on 338ae2d; the
+                                                                 model at tt counts the same
 INL at N = 64, 0.2 to 2.0 pF, tt, no noise  1.94 fF              model, ``make linearity`` on 6629894 (note
                                                                  "Linearity of the model at N = 64")
 one conversion at N = 64, 1 pF, fast        0.38 fF              extracted core, ``make long-conversion`` on
@@ -310,8 +313,9 @@ Known limits
   is an estimate from .noise of the blocks. ngspice has no periodic noise
   analysis, so the noise of the clocked loop is not simulated as such.
 * Only N = 4 is run on transistors in CI. One conversion at N = 64 at fast
-  was run once, on a tree before the sequencer's parts, and the parts
-  themselves (N of 8 or more) have been run only through the model.
+  was run once, on a tree before the sequencer's parts, and one at N = 8 with
+  two parts a phase at tt, whose counts equal the model's. Longer runs of
+  parts have been made only through the model.
 * At N = 64 the parts' counts round alike without noise, so the model's INL
   there is 1.9 fF, not the 0.2 fF that the count length suggests.
 * The model assumes that every drive step settles. The drive-side parasitic

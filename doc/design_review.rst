@@ -102,7 +102,7 @@ it. An open item is on the pending list, signoff/pending.
      - The reference noise frozen at each resample decides the hold capacitors. From .noise in the sampling state at the slow corner (schematic, benches/isrc_noise.sp), one draw a phase at N = 64 gives 1.9 fF at Cx = 1 pF and 3.5 fF at 2 pF. Most of it comes from the reference and the DAC's own diode, much of it flicker noise between 1 and 100 kHz.
      - serious
      - Hold capacitance and degeneration cannot reach 1 fF within the area and the wake-up, and a filtered DAC gate line needs megohms that leak. The sequence is changed instead: each phase at N = 8 or more is split into parts of four periods, interleaved offset, reference and sensor, each with a fresh sample. With the same spectrum that gives 0.29 fF at 1 pF and 1.0 fF at 2 pF at N = 64 (at the 1 fF line, not under it; parts of two periods give 0.52 fF), for a conversion 10% longer. The hold capacitors stay as drawn. dapcdc_seq runs the parts, and the model draws one error a part. The parts' quantization is coherent with the noise off (model-linearity.rst).
-     - make reference-noise (recorded in doc/notes/reference-noise.rst); resolution at slow, from the model with its noise at 1 and 2 pF (0.60 and 0.94 fF); logic bench at N = 2 to 256
+     - make reference-noise (recorded in doc/notes/reference-noise.rst); resolution at slow, from the model with its noise at 1 and 2 pF (0.60 and 0.94 fF); logic bench at N = 2 to 256; make parts (N = 8 on transistors through the sequencer, the model's counts)
    * - C6
      - No bench showed the sources' compliance (R4).
      - moderate
@@ -111,7 +111,7 @@ it. An open item is on the pending list, signoff/pending.
    * - C7
      - One conversion cost 281 to 1,400 s of CPU, and CI ran 34 of them, 20 ngspice processes at once on 8 cores.
      - moderate
-     - A bench control ends each run on the loop's own N-th period, so no window is sized for the slow corner; the inl bench shares one offset and one reference phase among its six values; the accuracy bench runs a whole conversion a value, because a shared phase sees another sensor load (up to 7.5 fF of gain error); no 1 ns step limit; the sequencer's clock in the event domain; the trim DAC in 1.5 um fingers (46 extracted devices, not 142); trap integration in the conversion decks (gear on a retry) and the convert bench (bench-solver-cost.rst). Not met: CI took 7,042 s of CPU, 6.36 times one run of the landed deck timed beside it (1,107 s), before the model, flow and sensor-case benches, and takes 8,787 s (146 CPU-minutes, 8.05 times a reference run of 1,091 s) with them, against five times and about 100 CPU-minutes (pending, ci_cpu). trtol = 7 with trap stopped three of seven decks, so it was not kept.
+     - A bench control ends each run on the loop's own N-th period, so no window is sized for the slow corner; the inl bench shares one offset and one reference phase among its six values; the accuracy bench runs a whole conversion a value, because a shared phase sees another sensor load (up to 7.5 fF of gain error); no 1 ns step limit; the sequencer's clock in the event domain; the trim DAC in 1.5 um fingers (46 extracted devices, not 142); trap integration in the conversion decks (gear on a retry) and the convert bench (bench-solver-cost.rst). Not met: CI took 7,042 s of CPU, 6.36 times one run of the landed deck timed beside it (1,107 s), before the model, flow and sensor-case benches, and takes 8,151 s (136 CPU-minutes, 8.30 times a reference run of 983 s) with them, against five times and about 100 CPU-minutes (pending, ci_cpu). trtol = 7 with trap stopped three of seven decks, so it was not kept.
      - README (CPU time of one conversion and of CI, as a ratio)
    * - C8
      - The replica and copy resistors were m=4 instances, which share one mismatch draw.

@@ -52,9 +52,9 @@ for its users.
 ## Results
 
 Every figure below comes from the final run of .ci/run (`make check`, then
-`signoff run` on both configurations) on a clean clone of commit a01337e, on
-2026-12-21. The run before it, on 87d87af, gave the same figures in every
-row. dapcdc ends in SIGNOFF PASS. dapcdc_core ends in SIGNOFF OPEN, and
+`signoff run` on both configurations) on a clean clone of commit 338ae2d, on
+2026-12-21. The two runs before it, on 87d87af and a01337e, gave the same
+figures in every row. dapcdc ends in SIGNOFF PASS. dapcdc_core ends in SIGNOFF OPEN, and
 its one open item is the droop row, which signoff holds open while
 dapcdc_bias, which feeds the drawn core in the bench, has no layout (a
 'tool:' row of signoff/pending). In every transistor bench the core is its
@@ -113,7 +113,10 @@ halves IB_INT and moves the integrator's g_m, a parameter of the model, from
 from `signoff sim` on a patched copy). In dapcdc_core a replica finger is left
 out of the sink row of the layout, and LVS catches it.
 
-Runs outside CI, each recorded in a note with its tree: the model's
+Runs outside CI, each recorded with its tree: one conversion at N = 8
+through the sequencer on transistors at tt (`make parts`, two parts of four
+periods a phase, on 338ae2d), whose counts 560, 1,804 and 1,182 are those of
+the model at the same corner, with no extra or missing edge; the model's
 linearity at N = 64 (INL 1.94 fF with the noise off, from the parts' coherent
 rounding; model-linearity.rst), mismatch (worst trim 2.86% at slow and 2.87%
 at fast over 10 samples, one conversion at 1 pF 0.41 to 0.46 fF over 3
@@ -126,23 +129,25 @@ or missing edge; long-conversion.rst).
 
 | Run | CPU time (user + system) | Wall time |
 |---|---|---|
-| .ci/run, the run above, 8 cores (`/usr/bin/time -v bash .ci/run`) | 8,787 s (146 CPU-minutes) | 24 min 36 s |
-| the landed conversion deck (benches/conversion.sp of commit 1b29f4b) at tt, Cx = 1 pF, timed beside it | 1,091 s | 20 min 58 s |
+| .ci/run, the run above, 8 cores (`/usr/bin/time -v bash .ci/run`) | 8,151 s (136 CPU-minutes) | 22 min 24 s |
+| the landed conversion deck (benches/conversion.sp of commit 1b29f4b) at tt, Cx = 1 pF, timed beside it | 983 s | 18 min 12 s |
+| .ci/run on a01337e, the same benches, beside its own reference run of 1,091 s | 8,787 s | 24 min 36 s |
 | .ci/run on 87d87af, the same benches, beside its own reference run of 1,388 s | 10,721 s | 29 min 7 s |
 | .ci/run on abb7629, without the model, resolution, cases and flow benches, beside its own reference run of 1,107 s | 7,042 s | 20 min 24 s |
 
-CI's CPU time is 8.05 times that of one run of the landed deck, against the
-aim of at most five times, and 146 CPU-minutes against about 100: this is
-open (signoff/pending, ci_cpu). The run on 87d87af, when the host ran
-slower (its reference run took 1,388 s), gave 7.72 times. The benches added with the model, the flow and the sensor cases
-take about 2,050 s of it by the wall time of their run folders: the model
-bench 365 to 452 s a corner (its short transistor loop is most of it), the
-flow 308 s, the cases 89 to 118 s a corner and resolution 209 s. The
-accuracy, inl and convert benches still take about 70%; their cost is set by
-the roughly 600 time points that the phase logic takes at each comparator
-decision (bench-solver-cost.rst). On a 2-core host of this speed CI would
-take about 75 minutes. Hosts differ up to five times in ngspice speed, so
-compare these figures as ratios.
+CI's CPU time is 8.30 times that of one run of the landed deck, against the
+aim of at most five times, and 136 CPU-minutes against about 100: this is open
+(signoff/pending, ci_cpu). The same benches gave 8.05 times on a01337e and
+7.72 times on 87d87af, so the host moves the ratio by several percent. The
+benches added with the model, the flow and the sensor cases took about 2,050 s
+of the run on a01337e by the wall time of their run folders: the model bench
+365 to 452 s a corner (its short transistor loop is most of it), the flow 308
+s, the cases 89 to 118 s a corner and resolution 209 s. The accuracy, inl and
+convert benches still take about 70%; their cost is set by the roughly 600
+time points that the phase logic takes at each comparator decision
+(bench-solver-cost.rst). On a 2-core host of this speed CI would take about 70
+minutes. Hosts differ up to five times in ngspice speed, so compare these
+figures as ratios.
 
 ## Known limits
 
@@ -151,8 +156,9 @@ compare these figures as ratios.
   layout; the item droop/schematic on the extracted core passes (0.135%).
 - At N = 64 the parts' counts round alike without noise, so the model's INL
   there is 1.94 fF rather than the 0.2 fF that the count length suggests
-  (model-linearity.rst). The parts (N of 8 or more) run only through the
-  model in CI.
+  (model-linearity.rst). In CI the parts (N of 8 or more) run only through
+  the model; one conversion at N = 8 on transistors (`make parts`) gave the
+  model's counts.
 - The crossed corner fs (ff NMOS, ss PMOS) converts 1 pF 11.9 fF off, against
   under 1 fF elsewhere: the sensor phase's first period is short. The cause
   was not traced (crossed-corners.rst).
@@ -201,6 +207,7 @@ cases), which is `make check` after the set-up:
     bash .ci/run
 
 Longer runs are make targets whose results are recorded in doc/notes:
+`make parts` (one conversion at N = 8 through the sequencer, tt),
 `make linearity` (the model at N = 64 over 0.2 to 2.0 pF, model-linearity.rst),
 `make crossed` (each block's short bench at the crossed corners,
 crossed-corners.rst), `make mismatch` (trim with 10 samples at slow and fast,
