@@ -127,7 +127,7 @@ it. An open item is on the pending list, signoff/pending.
      - The planned model left out the integrator term and counted the loop delay once, about half the half period at fast.
      - serious
      - model/dapcdc_pm.sv uses AVDD C_sel / I + 2 (C_in + C_int) / g_m + 2 t_d, with every parameter from block simulations at the corner, one frozen current error a part and one frozen loop-term error a reset release. Its first version missed by 2.8 to 3.5% because a part's first half period carries half the loop term; the model now has that term (model-first-period.rst).
-     - model_agreement at every corner (0.274% tt, 0.39% fast; model bench)
+     - model_agreement at every corner (0.274% tt, 0.095% slow, 0.39% fast; model against extracted core, model bench in CI on 338ae2d)
    * - D3
      - The model's transistor side, extraction, DRC, LVS and the flow would take CI past its time.
      - moderate

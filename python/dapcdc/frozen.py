@@ -47,17 +47,18 @@ def half_period(c_sel):
     return HALF_PERIOD_S_PER_F * c_sel + HALF_PERIOD_OFFSET_S
 
 
-def schedule(c_x, periods, parts):
-    """Sample times and weights of a conversion split into parts interleaved phases."""
+def schedule(c_x, periods, parts, half=half_period, c_off=C_OFF_F, c_ref=C_REF_F):
+    """Sample times and weights of a conversion split into parts interleaved phases;
+    half gives the half period for a selected capacitance."""
     if periods % parts:
         raise MeasureError(f"{periods} periods do not split into {parts} parts")
-    c_sel = (C_OFF_F, C_OFF_F + C_REF_F, C_OFF_F + c_x)
+    c_sel = (c_off, c_off + c_ref, c_off + c_x)
     times, sample_weights, now = [], [], 0.0
     for _ in range(parts):
-        for c, w in zip(c_sel, weights(c_x)):
+        for c, w in zip(c_sel, weights(c_x, c_off, c_ref)):
             times.append(now)
             sample_weights.append(w / parts)
-            now += PREP_S + 2 * (periods // parts) * half_period(c)
+            now += PREP_S + 2 * (periods // parts) * half(c)
     return np.array(times), np.array(sample_weights)
 
 

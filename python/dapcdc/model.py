@@ -204,12 +204,9 @@ def half_period(parameters, c_sel, c_x):
 
 def sample_times(parameters, c_x, periods):
     """Start of the offset, reference and sensor phases of one conversion (at their resamples)."""
-    times, now = [], 0.0
-    for c_sel in (parameters["c_off"], parameters["c_off"] + parameters["c_ref"],
-                  parameters["c_off"] + c_x):
-        times.append(now)
-        now += frozen.PREP_S + 2 * periods * half_period(parameters, c_sel, c_x)
-    return np.array(times)
+    times, _ = frozen.schedule(c_x, periods, 1, lambda c_sel: half_period(parameters, c_sel, c_x),
+                               parameters["c_off"], parameters["c_ref"])
+    return times
 
 
 def equivalent_rms(freq, density, times, weights):
