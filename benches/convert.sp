@@ -13,11 +13,14 @@ Vstart start_s 0 pwl(0 0 18u 0 18.001u {dvdd} 18.2u {dvdd} 18.201u 0)
 
 .control
 save v(phi) v(run) v(start) v(done) i(vdd)
+* the nodes of the datasheet's conversion plot
+save v(sense) v(xdut.vint) v(drx) v(drref) v(rst) v(smp) v(selr) v(selx) v(pd) v(ready) v(err)
 * The sequencer's outputs are not known at the operating point, which then
 * leaves the held gates floating. The run starts from zero with PD high instead,
 * and stops at DONE.
 stop when v(done) > 0.5
 tran 5n 200u 0 20n uic
 wrdata convert.dat v(phi) v(run) v(start) v(done) i(vdd)
+wrdata waves.dat v(sense) v(xdut.vint) v(drx) v(drref) v(phi) v(run) v(rst) v(smp) v(selr) v(selx) v(pd) v(ready) v(done) v(err)
 .endc
 .end

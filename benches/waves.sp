@@ -1,20 +1,0 @@
-* dapcdc waves: the convert bench with the nodes of the datasheet's conversion plot
-
-.include benches/dut.sp
-Cx drx sense 1p
-.include benches/sequencer.sp
-
-Vstart start_s 0 pwl(0 0 18u 0 18.001u {dvdd} 18.2u {dvdd} 18.201u 0)
-
-* trapezoidal integration, as in the convert bench; the last .option of a
-* name wins over the corner's
-.option method=trap
-
-.control
-save v(phi) v(run) v(start) v(done) i(vdd) v(sense) v(xdut.vint) v(drx) v(drref) v(rst) v(smp) v(selr) v(selx) v(pd) v(ready) v(err)
-stop when v(done) > 0.5
-tran 5n 200u 0 20n uic
-wrdata convert.dat v(phi) v(run) v(start) v(done) i(vdd)
-wrdata waves.dat v(sense) v(xdut.vint) v(drx) v(drref) v(phi) v(run) v(rst) v(smp) v(selr) v(selx) v(pd) v(ready) v(done) v(err)
-.endc
-.end
