@@ -197,7 +197,7 @@ benches connect the sensor and C_ref as the sketch under Operation shows, with
 ground and the trim at code 8, and convert at N = 4. Every transistor bench
 simulates the extracted layout of dapcdc_core with the other analog blocks as
 schematics, which signoff itself labels "on the schematic" because dapcdc_bias
-has no layout. The results run is .ci/run on a clean clone of 338ae2d, in
+has no layout. The results run is .ci/run on a clean clone of 071a44d, in
 which dapcdc ended in SIGNOFF PASS and dapcdc_core in SIGNOFF OPEN, whose one
 open item is its droop row: signoff holds that row open while dapcdc_bias,
 which feeds the drawn core in the bench, has no layout (0.135% against

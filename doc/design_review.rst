@@ -111,7 +111,7 @@ it. An open item is on the pending list, signoff/pending.
    * - C7
      - One conversion cost 281 to 1,400 s of CPU, and CI ran 34 of them, 20 ngspice processes at once on 8 cores.
      - moderate
-     - A bench control ends each run on the loop's own N-th period, so no window is sized for the slow corner; the inl bench shares one offset and one reference phase among its six values; the accuracy bench runs a whole conversion a value, because a shared phase sees another sensor load (up to 7.5 fF of gain error); no 1 ns step limit; the sequencer's clock in the event domain; the trim DAC in 1.5 um fingers (46 extracted devices, not 142); trap integration in the conversion decks (gear on a retry) and the convert bench (bench-solver-cost.rst). Not met: CI took 7,042 s of CPU, 6.36 times one run of the landed deck timed beside it (1,107 s), before the model, flow and sensor-case benches, and takes 8,151 s (136 CPU-minutes, 8.30 times a reference run of 983 s) with them, against five times and about 100 CPU-minutes (pending, ci_cpu). trtol = 7 with trap stopped three of seven decks, so it was not kept.
+     - A bench control ends each run on the loop's own N-th period, so no window is sized for the slow corner; the inl bench shares one offset and one reference phase among its six values; the accuracy bench runs a whole conversion a value, because a shared phase sees another sensor load (up to 7.5 fF of gain error); no 1 ns step limit; the sequencer's clock in the event domain; the trim DAC in 1.5 um fingers (46 extracted devices, not 142); trap integration in the conversion decks (gear on a retry) and the convert bench (bench-solver-cost.rst). Not met: CI took 7,042 s of CPU, 6.36 times one run of the landed deck timed beside it (1,107 s), before the model, flow and sensor-case benches, and takes 7,966 s (133 CPU-minutes, 8.22 times a reference run of 969 s) with them, against five times and about 100 CPU-minutes (pending, ci_cpu). trtol = 7 with trap stopped three of seven decks, so it was not kept.
      - README (CPU time of one conversion and of CI, as a ratio)
    * - C8
      - The replica and copy resistors were m=4 instances, which share one mismatch draw.
@@ -127,7 +127,7 @@ it. An open item is on the pending list, signoff/pending.
      - The planned model left out the integrator term and counted the loop delay once, about half the half period at fast.
      - serious
      - model/dapcdc_pm.sv uses AVDD C_sel / I + 2 (C_in + C_int) / g_m + 2 t_d, with every parameter from block simulations at the corner, one frozen current error a part and one frozen loop-term error a reset release. Its first version missed by 2.8 to 3.5% because a part's first half period carries half the loop term; the model now has that term (model-first-period.rst).
-     - model_agreement at every corner (0.274% tt, 0.095% slow, 0.39% fast; model against extracted core, model bench in CI on 338ae2d)
+     - model_agreement at every corner (0.274% tt, 0.095% slow, 0.39% fast; model against extracted core, model bench in CI on 071a44d)
    * - D3
      - The model's transistor side, extraction, DRC, LVS and the flow would take CI past its time.
      - moderate

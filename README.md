@@ -52,9 +52,9 @@ for its users.
 ## Results
 
 Every figure below comes from the final run of .ci/run (`make check`, then
-`signoff run` on both configurations) on a clean clone of commit 338ae2d, on
-2026-12-21. The two runs before it, on 87d87af and a01337e, gave the same
-figures in every row. dapcdc ends in SIGNOFF PASS. dapcdc_core ends in SIGNOFF OPEN, and
+`signoff run` on both configurations) on a clean clone of commit 071a44d, on
+2026-12-21. The three runs before it, on 87d87af, a01337e and 338ae2d, gave
+the same figures in every row. dapcdc ends in SIGNOFF PASS. dapcdc_core ends in SIGNOFF OPEN, and
 its one open item is the droop row, which signoff holds open while
 dapcdc_bias, which feeds the drawn core in the bench, has no layout (a
 'tool:' row of signoff/pending). In every transistor bench the core is its
@@ -129,25 +129,26 @@ or missing edge; long-conversion.rst).
 
 | Run | CPU time (user + system) | Wall time |
 |---|---|---|
-| .ci/run, the run above, 8 cores (`/usr/bin/time -v bash .ci/run`) | 8,151 s (136 CPU-minutes) | 22 min 24 s |
-| the landed conversion deck (benches/conversion.sp of commit 1b29f4b) at tt, Cx = 1 pF, timed beside it | 983 s | 18 min 12 s |
+| .ci/run, the run above, 8 cores (`/usr/bin/time -v bash .ci/run`) | 7,966 s (133 CPU-minutes) | 21 min 51 s |
+| the landed conversion deck (benches/conversion.sp of commit 1b29f4b) at tt, Cx = 1 pF, timed beside it | 969 s | 18 min 3 s |
+| .ci/run on 338ae2d, the same benches, beside its own reference run of 983 s | 8,151 s | 22 min 24 s |
 | .ci/run on a01337e, the same benches, beside its own reference run of 1,091 s | 8,787 s | 24 min 36 s |
 | .ci/run on 87d87af, the same benches, beside its own reference run of 1,388 s | 10,721 s | 29 min 7 s |
 | .ci/run on abb7629, without the model, resolution, cases and flow benches, beside its own reference run of 1,107 s | 7,042 s | 20 min 24 s |
 
-CI's CPU time is 8.30 times that of one run of the landed deck, against the
-aim of at most five times, and 136 CPU-minutes against about 100: this is open
-(signoff/pending, ci_cpu). The same benches gave 8.05 times on a01337e and
-7.72 times on 87d87af, so the host moves the ratio by several percent. The
-benches added with the model, the flow and the sensor cases took about 2,050 s
-of the run on a01337e by the wall time of their run folders: the model bench
-365 to 452 s a corner (its short transistor loop is most of it), the flow 308
-s, the cases 89 to 118 s a corner and resolution 209 s. The accuracy, inl and
-convert benches still take about 70%; their cost is set by the roughly 600
-time points that the phase logic takes at each comparator decision
-(bench-solver-cost.rst). On a 2-core host of this speed CI would take about 70
-minutes. Hosts differ up to five times in ngspice speed, so compare these
-figures as ratios.
+CI's CPU time is 8.22 times that of one run of the landed deck, against the
+aim of at most five times, and 133 CPU-minutes against about 100: this is open
+(signoff/pending, ci_cpu). The same benches gave 8.30 times on 338ae2d, 8.05
+times on a01337e and 7.72 times on 87d87af, so the host moves the ratio by
+several percent. The benches added with the model, the flow and the sensor
+cases took about 2,050 s of the run on a01337e by the wall time of their run
+folders: the model bench 365 to 452 s a corner (its short transistor loop is
+most of it), the flow 308 s, the cases 89 to 118 s a corner and resolution 209
+s. The accuracy, inl and convert benches still take about 70%; their cost is
+set by the roughly 600 time points that the phase logic takes at each
+comparator decision (bench-solver-cost.rst). On a 2-core host of this speed CI
+would take about 67 minutes. Hosts differ up to five times in ngspice speed,
+so compare these figures as ratios.
 
 ## Known limits
 
