@@ -64,17 +64,25 @@ convert: all layout
 flow:
 	bash flow/run.sh build/flow
 
-# drawn core; the kit's PCells need the Python that carries the klayout module
+# drawn blocks, one script a block; the kit's PCells need the Python that
+# carries the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+LAYOUT_SCRIPTS = $(wildcard layout/dapcdc_*.py)
+LAYOUT_CELLS = $(notdir $(LAYOUT_SCRIPTS:.py=))
 
 .PHONY: layout layout-png
 
 layout:
 	mkdir -p build/gds
-	$(LAYOUT_PYTHON) layout/dapcdc_core.py build/gds/dapcdc_core.gds
+	@for cell in $(LAYOUT_CELLS); do \
+	    echo "$(LAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds"; \
+	    $(LAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
+	done
 
 layout-png: layout
-	$(LAYOUT_PYTHON) layout/dapcdc_core_png.py build/gds/dapcdc_core.gds doc/dapcdc_core_layout.png
+	@for cell in $(LAYOUT_CELLS); do \
+	    $(LAYOUT_PYTHON) layout/picture.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 clean:
 	rm -rf build

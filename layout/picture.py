@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Picture of the drawn core for the documents."""
+"""Picture of a drawn block for the documents."""
 
 import os
 import sys
@@ -8,8 +8,8 @@ import klayout.db as db
 import klayout.lay as lay
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
-gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/dapcdc_core.gds"
-png = sys.argv[2] if len(sys.argv) > 2 else "doc/dapcdc_core_layout.png"
+gds = sys.argv[1]
+png = sys.argv[2]
 box = db.DBox(*map(float, sys.argv[3:7])) if len(sys.argv) > 6 else db.DBox()
 hidden = {(189, 4), (63, 0), (51, 0), (52, 0), (40, 0), (129, 0), (125, 0), (111, 0), (28, 0), (32, 0)}
 outlined = {(36, 0), (67, 0), (126, 0), (31, 0)}
