@@ -13,7 +13,7 @@ BENCH_CTL = build/sim/dapcdc_bench_ctl.vvp
 MODEL_SOURCES = model/dapcdc_pm.sv
 MODEL_BENCH = build/sim/dapcdc_model_tb.vvp
 
-.PHONY: all rtl test signoff check convert flow clean droop-leakage reference-noise crossed mismatch long-conversion linearity parts
+.PHONY: all rtl test signoff check convert flow clean droop-leakage reference-noise crossed mixed mismatch long-conversion linearity parts
 
 all: rtl
 
@@ -112,6 +112,8 @@ RECORDS = records/dapcdc_records.toml
 JOBS ?= 4
 CROSSED = slow_cold_high fast_hot_low slow_fast_passives fast_slow_passives sf fs
 SHORT_BENCHES = trim droop margins stability startup comparator single
+# the mixed processes at both ends of temperature and supply (design review E1)
+MIXED = fs_cold_low fs_cold_high fs_hot_low fs_hot_high sf_cold_low sf_cold_high sf_hot_low sf_hot_high
 
 define record
 	@mkdir -p build/records
@@ -123,9 +125,13 @@ endef
 
 crossed: all layout
 	$(call record,$(foreach c,$(CROSSED),$(foreach b,$(SHORT_BENCHES),$(b):$(c))),--samples 0)
+	$(MAKE) --no-print-directory mixed
+
+mixed: all layout
+	$(call record,$(foreach c,$(MIXED),single:$(c) comparator:$(c)),--samples 0)
 
 mismatch: all layout
-	$(call record,trim:slow trim:fast single:tt single:fast,)
+	$(call record,trim:slow trim:fast single:slow single:fs_cold,)
 
 long-conversion: all layout
 	$(call record,long:fast,)

@@ -140,8 +140,8 @@ module dapcdc_pm (
         join_none
     end
 
-    // reset holds the phase logic with phi low
-    always @(posedge rst_a or posedge pd_a)
+    // RUN low gates both phases off, and reset holds the phase logic with phi low
+    always @(negedge run_a or posedge rst_a or posedge pd_a)
         phi = 1'b0;
 
 endmodule

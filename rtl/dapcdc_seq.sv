@@ -3,7 +3,9 @@
 // is split into interleaved parts of at most four periods (offset, reference,
 // sensor, offset, ...), each with its own integrator reset and resample of the
 // held currents, and the parts' counts add up. This averages the reference
-// noise that each resample freezes. A part that times out, or ends faster than
+// noise that each resample freezes. Each part ends in two steps: RUN falls at
+// its last phi1 rise, so the drive returns to AVSS with the comparator still
+// free, and the reset and resample follow 32 clocks later. A part that times out, or ends faster than
 // any real period allows, ends the conversion with ERR and zero counts, as does
 // PD or RST_N during a conversion.
 
@@ -12,6 +14,7 @@
 module dapcdc_seq #(
     parameter int WAKE_CYCLES = 512,
     parameter int PREP_CYCLES = 96,
+    parameter int SETTLE_CYCLES = 32,
     parameter int COUNT_BITS = 20
 ) (
     input  logic                  clk,
@@ -41,7 +44,8 @@ module dapcdc_seq #(
         S_WAKE,
         S_IDLE,
         S_PREP,
-        S_RUN
+        S_RUN,
+        S_SETTLE
     } state_t;
 
     typedef enum logic [1:0] {
@@ -84,6 +88,7 @@ module dapcdc_seq #(
     logic [6:0]              rounds;
     logic [6:0]              round;
     logic                    busy;
+    logic                    last_part;
 
     logic                    asleep;
     logic [1:0]              halt_sync;
@@ -148,6 +153,7 @@ module dapcdc_seq #(
             part_periods <= 3'd4;
             rounds       <= 7'd1;
             round        <= '0;
+            last_part    <= 1'b0;
             ready        <= 1'b0;
         end else begin
             case (state)
@@ -191,22 +197,30 @@ module dapcdc_seq #(
                         edges <= edges + 1'b1;
 
                     if (part_end) begin
-                        timer <= '0;
-                        if (part_bad) begin
-                            state <= S_IDLE;
-                        end else if (phase == P_OFF) begin
+                        timer     <= '0;
+                        state     <= S_SETTLE;
+                        last_part <= part_bad || (phase == P_X && round == rounds - 1'b1);
+                        if (phase == P_OFF) begin
                             phase <= P_REF;
-                            state <= S_PREP;
                         end else if (phase == P_REF) begin
                             phase <= P_X;
-                            state <= S_PREP;
-                        end else if (round == rounds - 1'b1) begin
-                            state <= S_IDLE;
                         end else begin
                             round <= round + 1'b1;
                             phase <= P_OFF;
-                            state <= S_PREP;
                         end
+                    end
+                end
+
+                // The drive has fallen with RUN. The comparator stays free while
+                // VINT returns to V_X, so its auto-zero closes on a settled input.
+                S_SETTLE: begin
+                    timer <= timer + 1'b1;
+                    if (timer == TIMER_BITS'(SETTLE_CYCLES - 1)) begin
+                        timer <= '0;
+                        if (last_part)
+                            state <= S_IDLE;
+                        else
+                            state <= S_PREP;
                     end
                 end
 
@@ -251,8 +265,6 @@ module dapcdc_seq #(
             count_x   <= '0;
         end else if (state == S_RUN && part_end) begin
             if (part_bad) begin
-                busy      <= 1'b0;
-                done      <= 1'b1;
                 err       <= 1'b1;
                 count_off <= '0;
                 count_ref <= '0;
@@ -263,11 +275,12 @@ module dapcdc_seq #(
                     P_REF:   count_ref <= count_ref + part_count;
                     default: count_x   <= count_x + part_count;
                 endcase
-                if (phase == P_X && round == rounds - 1'b1) begin
-                    busy <= 1'b0;
-                    done <= 1'b1;
-                end
             end
+        end else if (state == S_SETTLE && last_part && timer == TIMER_BITS'(SETTLE_CYCLES - 1)) begin
+            // DONE waits for the last settle, so that a START on DONE finds the
+            // sequencer idle
+            busy <= 1'b0;
+            done <= 1'b1;
         end
     end
 
@@ -285,7 +298,7 @@ module dapcdc_seq #(
             sel_ref_a <= 1'b0;
             sel_x_a   <= 1'b0;
         end else begin
-            rst_a     <= (state != S_RUN);
+            rst_a     <= (state != S_RUN) && (state != S_SETTLE);
             smp_a     <= (state == S_OFF) || (state == S_WAKE) || (state == S_IDLE)
                          || (state == S_PREP && timer < TIMER_BITS'(PREP_CYCLES - 1));
             run_a     <= (state == S_RUN);

@@ -5,6 +5,7 @@
 // +phases=2 it runs the offset and reference phases alone. Each phase
 // resets and resamples for 3 us, and its run ends at the N-th phi1 rise that
 // follows the forced one, so no run window has to be guessed for a corner.
+// The reset follows the run's end by about 1 us.
 // The deck maps the sensor index to a capacitance, delays reset and run by
 // one sequencer clock after the hold switches open, and stops at done.
 
@@ -47,11 +48,14 @@ module dapcdc_bench_ctl (
         repeat (periods + 1) @(posedge phi);
         clock_on = 1'b1;
 
+        // The drive falls with run, and the reset follows on the first bench
+        // clock edge, about 1 us later, as dapcdc_seq settles for 32 clocks.
         run     = 1'b0;
-        rst     = 1'b1;
-        smp     = 1'b1;
         sel_ref = 1'b0;
         sel_x   = 1'b0;
+        @(posedge clk);
+        rst     = 1'b1;
+        smp     = 1'b1;
     endtask
 
     initial begin

@@ -1,6 +1,7 @@
 // Self-checking bench of dapcdc_seq around the model: wake-up, conversions at
 // several N and Cx, START during a conversion, PD and RST_N mid-phase, a stuck
-// and a chattering loop, and the hold switches in idle. Prints each failure
+// and a chattering loop, the hold switches in idle and the settle at each
+// part's end. Prints each failure
 // and then the count of failures.
 
 `timescale 1ns / 1ps
@@ -65,6 +66,37 @@ module dapcdc_seq_tb;
                 idle_misses++;
             end
         end
+    end
+
+    // Part ends
+    // RST and SMP rise together exactly SETTLE_CYCLES clocks after RUN falls,
+    // and SMP falls one clock before RST. Sampled on the falling clock edge.
+    localparam int SETTLE_CYCLES = 32;
+    logic run_last = 1'b0;
+    logic [1:0] smp_last = '0;
+    logic rst_last = 1'b1;
+    integer settle_clocks = -1;
+
+    always @(negedge clk) begin
+        if (!rst_n || pd) begin
+            settle_clocks = -1;
+        end else begin
+            if (run_last && !run_a)
+                settle_clocks = 0;
+            else if (settle_clocks >= 0)
+                settle_clocks++;
+            if (settle_clocks > 0 && (rst_a || smp_a)) begin
+                if (settle_clocks != SETTLE_CYCLES || rst_a !== 1'b1 || smp_a !== 1'b1)
+                    fail($sformatf("RST %b and SMP %b rose %0d clocks after RUN fell", rst_a, smp_a,
+                                   settle_clocks));
+                settle_clocks = -1;
+            end
+            if (rst_last && !rst_a && smp_last !== 2'b10)
+                fail("SMP did not fall one clock before RST");
+        end
+        run_last = run_a;
+        smp_last = {smp_last[0], smp_a};
+        rst_last = rst_a;
     end
 
     // model periods without noise, as the model computes them

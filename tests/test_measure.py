@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from dapcdc.measure import (
-    MeasureError, average, conversion, crossings, edge_faults, error_ff, inl_ff,
-    phase_time, phase_times, ratio, read_figures, read_wrdata,
+    MeasureError, average, conversion, crossings, edge_faults, error_ff, first_period_shortfall,
+    inl_ff, phase_time, phase_times, ratio, read_figures, read_wrdata, spread,
 )
 
 
@@ -159,3 +159,28 @@ def test_phase_times_reads_every_window_in_order(tmp_path):
         conversion(t, wave["phi"], wave["run"], 4)
     with pytest.raises(MeasureError):
         phase_times(t, np.zeros_like(t), np.zeros_like(t), 4)
+
+
+def test_first_period_shortfall_knows_its_sign():
+    # forced edge at 1 us, then periods of 1.9, 2.0, 2.0 and 2.0 us
+    rises = [1.0e-6, 2.9e-6, 4.9e-6, 6.9e-6, 8.9e-6]
+    assert first_period_shortfall(rises, 0.99e-6, 20e-6, 4) == pytest.approx(0.1e-6)
+    # a long first period is a negative shortfall
+    rises = [1.0e-6, 3.2e-6, 5.2e-6, 7.2e-6, 9.2e-6]
+    assert first_period_shortfall(rises, 0.99e-6, 20e-6, 4) == pytest.approx(-0.2e-6)
+    # edges after the N-th do not count
+    assert first_period_shortfall(rises + [9.3e-6], 0.99e-6, 20e-6, 4) == pytest.approx(-0.2e-6)
+
+
+def test_first_period_shortfall_needs_the_periods():
+    with pytest.raises(MeasureError):
+        first_period_shortfall([1.0e-6, 3.0e-6, 5.0e-6], 0.99e-6, 20e-6, 4)
+    with pytest.raises(MeasureError):
+        first_period_shortfall([1.0e-6, 3.0e-6, 5.0e-6], 0.99e-6, 20e-6, 1)
+
+
+def test_spread_in_either_order():
+    assert spread([1.0, 4.0, 2.5]) == 3.0
+    assert spread([4.0, 1.0, 2.5]) == 3.0
+    with pytest.raises(MeasureError):
+        spread([])

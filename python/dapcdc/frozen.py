@@ -16,6 +16,7 @@ from dapcdc.measure import C_REF_F, MeasureError
 
 C_OFF_F = 0.5e-12
 PREP_S = 3e-6
+SETTLE_S = 1e-6
 SUB_PHASE_PERIODS = 4
 
 # half period at the slow corner, from the accuracy bench's offset and
@@ -58,7 +59,7 @@ def schedule(c_x, periods, parts, half=half_period, c_off=C_OFF_F, c_ref=C_REF_F
         for c, w in zip(c_sel, weights(c_x, c_off, c_ref)):
             times.append(now)
             sample_weights.append(w / parts)
-            now += PREP_S + 2 * (periods // parts) * half(c)
+            now += SETTLE_S + PREP_S + 2 * (periods // parts) * half(c)
     return np.array(times), np.array(sample_weights)
 
 

@@ -174,6 +174,39 @@ def phase_times(time, phi, run, periods):
     return times, extra, missing
 
 
+def first_period_shortfall(rises, start, end, periods):
+    """How much shorter a run window's first phi1 period is than the mean of its later ones.
+
+    The first period runs from the forced phi1 edge to the next rise. A
+    constant shortfall cancels in M; its spread across phases does not.
+    """
+    inside = np.asarray([t for t in rises if start <= t <= end])
+    if periods < 2:
+        raise MeasureError(f"a shortfall needs two or more periods, not {periods}")
+    if len(inside) < periods + 1:
+        raise MeasureError(
+            f"run window at {start:.9g} s holds {max(len(inside) - 1, 0)} periods, {periods} needed")
+    intervals = np.diff(inside[:periods + 1])
+    return float(np.mean(intervals[1:]) - intervals[0])
+
+
+def shortfalls(time, phi, run, periods):
+    """First-period shortfall of every run window, in window order."""
+    level = (np.max(run) + np.min(run)) / 2
+    windows = run_windows(time, run, level)
+    if not windows:
+        raise MeasureError("no run window")
+    rises = crossings(time, phi, level, rising=True)
+    return [first_period_shortfall(rises, start, end, periods) for start, end in windows]
+
+
+def spread(values):
+    """Largest less smallest."""
+    if len(values) == 0:
+        raise MeasureError("no values to spread")
+    return float(np.max(values) - np.min(values))
+
+
 def conversion(time, phi, run, periods):
     """Phase times of the offset, reference and sensor phases of one conversion."""
     times, extra, missing = phase_times(time, phi, run, periods)

@@ -12,7 +12,9 @@ from pathlib import Path
 import numpy as np
 
 from dapcdc import frozen, runs
-from dapcdc.measure import FORCED_EDGE_S, MeasureError, crossings, read_wrdata, run_windows
+from dapcdc.measure import (
+    FORCED_EDGE_S, MeasureError, crossings, read_wrdata, run_windows, shortfalls, spread,
+)
 from dapcdc.pm import PARAMETERS, run_model
 
 BENCHES = Path("benches")
@@ -413,6 +415,9 @@ def transistor_periods(folder, periods=PERIODS):
     means, intervals = phase_periods(time, wave["phi"], wave["run"], periods)
     if len(means) != 2:
         raise MeasureError(f"{len(means)} run windows, 2 expected")
+    short = shortfalls(time, wave["phi"], wave["run"], periods)
+    runs.print_shortfalls("transistor loop, offset and reference phases", short)
+    print(f"shortfall_spread_ns = {spread(short) * 1e9:.2f}")
     return dict(zip(COMPARED, means)), dict(zip(COMPARED, intervals))
 
 

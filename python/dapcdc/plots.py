@@ -42,10 +42,10 @@ def save(figure, out, run_text):
 
 def conversion(folder, out):
     run_text = run_name(folder)
-    data = one_file(folder, "spec/waves/tt*/waves.dat")
+    data = one_file(folder, "spec/waves/tt*/convert/waves.dat")
     time, wave = read_wrdata(data, WAVES)
-    counts = read_figures(data.parent / "run.log", ("count_off", "count_ref", "count_x",
-                                                    "seq_err"))
+    counts = read_figures(data.parent / "convert.log", ("count_off", "count_ref", "count_x",
+                                                        "seq_err"))
     post = read_figures(data.parent / "post.log", ("m", "error_ff"))
     if counts["seq_err"] != 0:
         raise MeasureError(f"{data.parent}: the sequencer ended the conversion with ERR")

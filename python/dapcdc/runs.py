@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dapcdc.measure import MeasureError, phase_times, ratio, read_wrdata
+from dapcdc.measure import MeasureError, phase_times, ratio, read_wrdata, shortfalls, spread
 
 PERIODS = 4
 BENCH = Path("benches/conversion.sp")
@@ -68,50 +68,76 @@ def deck_text(cases_pf, header, netlist, root, max_step_ns, periods=PERIODS, sha
     ])
 
 
-# A run that stops with "timestep too small" is run again once with gear, a
-# tighter truncation tolerance and a 10 ns step limit, in place of the deck's own
-# trapezoidal integration. The stop comes at a comparator decision or a drive
-# step, at no repeatable point.
-RETRY_OPTIONS = "method=gear trtol=1 xtrtol=1"
-RETRY_STEP_NS = 10
+# Solver ladder
+# A run that stops with "timestep too small" is run again one rung down: gear
+# with a tighter truncation tolerance and a 10 ns step limit, then trapezoidal
+# integration with the same 10 ns limit, which finished where gear also stopped
+# (ff 1.08 V -20 C, and slow with comparator offsets). The stop comes at a
+# comparator decision or a drive step, at no repeatable point.
+RETRY_RUNGS = (("method=gear trtol=1 xtrtol=1", 10), ("method=trap", 10))
 
 
-def run_deck(cases_pf, folder, max_step_ns, periods, shared, phases=3):
-    """Run one deck in folder; return the time and the phi and run waveforms."""
+def write_spiceinit(folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(
         osdi=Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi",
         root=Path.cwd()))
-    options = ""
-    for attempt in range(2):
-        (folder / "conversion.sp").write_text(deck_text(
-            cases_pf, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path.cwd(),
-            max_step_ns, periods, shared, options, phases))
-        (folder / "conversion.dat").unlink(missing_ok=True)
-        log = folder / "conversion.log"
+
+
+def run_ladder(folder, name, deck_for, max_step_ns, done_mark):
+    """Run folder/name.sp as deck_for(options, max_step_ns) writes it, down the solver
+    ladder while ngspice stops with "timestep too small"; return the log's text.
+
+    done_mark must appear in the log of a run that finished.
+    """
+    write_spiceinit(folder)
+    rungs = [("", max_step_ns)] + list(RETRY_RUNGS)
+    log = folder / f"{name}.log"
+    for index, (options, step) in enumerate(rungs):
+        (folder / f"{name}.sp").write_text(deck_for(options, step))
         with log.open("w") as out:
-            result = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=folder, stdout=out,
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
                                     stderr=subprocess.STDOUT, check=False)
         text = log.read_text(errors="replace")
         stalled = "Timestep too small" in text
-        if attempt == 0 and stalled:
-            print(f"{folder.name}: timestep too small, run again with {RETRY_OPTIONS} and a "
-                  f"{RETRY_STEP_NS} ns step limit")
-            (folder / "conversion.log").rename(folder / "first_try.log")
-            options, max_step_ns = RETRY_OPTIONS, RETRY_STEP_NS
+        if stalled and index + 1 < len(rungs):
+            following, next_step = rungs[index + 1]
+            print(f"{folder.name}: timestep too small, run again with {following} and a "
+                  f"{next_step} ns step limit")
+            log.rename(folder / f"{name}_try{index + 1}.log")
             continue
         break
     if result.returncode != 0 or stalled or re.search(r"simulation\(s\) aborted", text):
         raise MeasureError(f"ngspice failed, see {log}")
-    if "phases_done_ns" not in text:
-        raise MeasureError(f"the phase control did not finish, see {log}")
+    if done_mark not in text:
+        raise MeasureError(f"the run did not finish, see {log}")
+    return text
+
+
+def run_deck(cases_pf, folder, max_step_ns, periods, shared, phases=3):
+    """Run one deck in folder; return the time and the phi and run waveforms."""
+    if folder.is_dir():
+        (folder / "conversion.dat").unlink(missing_ok=True)
+
+    def deck_for(options, step):
+        return deck_text(cases_pf, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                         Path.cwd(), step, periods, shared, options, phases)
+
+    run_ladder(folder, "conversion", deck_for, max_step_ns, "phases_done_ns")
     return read_wrdata(folder / "conversion.dat", ("phi", "run"))
 
 
 def simulate(cases_pf, folder, max_step_ns, periods, shared):
-    """Run one deck in folder; return the phase times and the edge faults."""
+    """Run one deck in folder; return the phase times, the edge faults and each phase's
+    first-period shortfall."""
     time, wave = run_deck(cases_pf, folder, max_step_ns, periods, shared)
-    return phase_times(time, wave["phi"], wave["run"], periods)
+    times, extra, missing = phase_times(time, wave["phi"], wave["run"], periods)
+    return times, extra, missing, shortfalls(time, wave["phi"], wave["run"], periods)
+
+
+def print_shortfalls(label, values):
+    print(f"{label}: first-period shortfall " + ", ".join(f"{v * 1e9:.1f}" for v in values)
+          + f" ns, spread {spread(values) * 1e9:.1f} ns")
 
 
 def run_row(cases_pf, folder, max_step_ns=100, periods=PERIODS, shared=False):
@@ -121,25 +147,31 @@ def run_row(cases_pf, folder, max_step_ns=100, periods=PERIODS, shared=False):
     sensor value; otherwise each value gets a whole conversion of its own,
     one deck after another, each in a folder of its own under folder.
     Returns M for each sensor value and the count of extra and missing phi1
-    edges over all phases.
+    edges over all phases, and prints each phase's first-period shortfall with
+    the largest spread of it across the phases of a deck.
     """
     if not (Path.cwd() / CONTROL).is_file():
         raise MeasureError(f"{CONTROL} is missing; run make rtl")
     if shared:
-        times, extra, missing = simulate(cases_pf, folder, max_step_ns, periods, True)
+        times, extra, missing, short = simulate(cases_pf, folder, max_step_ns, periods, True)
         if len(times) != len(cases_pf) + 2:
             raise MeasureError(f"{len(times)} phases for {len(cases_pf)} sensor values")
         ms = [ratio(times[0], times[1], t_x) for t_x in times[2:]]
+        print_shortfalls("offset, reference and sensor phases", short)
+        worst = spread(short)
     else:
-        ms, extra, missing = [], 0, 0
+        ms, extra, missing, worst = [], 0, 0, 0.0
         for c_x_pf in cases_pf:
-            times, more, fewer = simulate((c_x_pf,), folder / f"cx_{c_x_pf:.2f}p", max_step_ns,
-                                          periods, False)
+            times, more, fewer, short = simulate((c_x_pf,), folder / f"cx_{c_x_pf:.2f}p",
+                                                 max_step_ns, periods, False)
             if len(times) != 3:
                 raise MeasureError(f"{len(times)} phases for Cx = {c_x_pf} pF")
             ms.append(ratio(*times))
             extra += more
             missing += fewer
+            print_shortfalls(f"cx {c_x_pf:.2f} pF", short)
+            worst = max(worst, spread(short))
     if extra or missing:
         print(f"{extra} extra and {missing} missing phi1 edges")
+    print(f"shortfall_spread_ns = {worst * 1e9:.2f}")
     return ms, extra, missing
