@@ -26,9 +26,4 @@ XMtxp dx_in selx_b PHI1 AVDD sg13_lv_pmos w=1u l=0.13u
 XMgxn dx_in selx_b AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u
 Xdx DRX dx_in AVDD AVSS sg13g2_buf_8
 
-* wire load estimate
-Cw_droff droff AVSS 5f
-Cw_dref dref_in AVSS 2f
-Cw_dx dx_in AVSS 2f
-Cw_sense SENSE AVSS 20f
 .ends dapcdc_capsel

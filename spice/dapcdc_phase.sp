@@ -36,9 +36,4 @@ Xd1 p1d p1 AVDD AVSS sg13g2_dlygate4sd1_1
 Xd2 p2d p2 AVDD AVSS sg13g2_dlygate4sd1_1
 Xo1 PHI1 p1 AVDD AVSS sg13g2_buf_2
 Xo2 PHI2 p2 AVDD AVSS sg13g2_buf_2
-
-* wire load estimate
-Cw_q q AVSS 2f
-Cw_s s AVSS 3f
-Cw_dly dly AVSS 2f
 .ends dapcdc_phase
