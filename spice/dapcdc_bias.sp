@@ -7,7 +7,7 @@ Xinv_pd pd_b PD AVDD AVSS sg13g2_inv_1
 
 * core pair, unit 40u/2u, K = 8
 * The K side sits in its own n-well tied to degen, so the 70 mV across the
-* resistor does not body-bias it. Cw_degen includes that well.
+* resistor does not body-bias it.
 XMP_diode vbp vbp AVDD AVDD sg13_lv_pmos w=40u l=2u ng=2
 XMP_k0 d2 vbp degen degen sg13_lv_pmos w=40u l=2u ng=2
 XMP_k1 d2 vbp degen degen sg13_lv_pmos w=40u l=2u ng=2
@@ -67,13 +67,5 @@ XMU_sense start vbn sense_src AVSS sg13_lv_nmos w=0.15u l=8u
 XMU_sense_en sense_src pd_b AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u
 XMU_kick vbp start kick AVSS sg13_lv_nmos w=0.15u l=0.13u
 XMU_kick_en kick pd_b AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u
-
-* wire load estimate
-Cw_vbp vbp AVDD 10f
-Cw_vbn vbn AVSS 20f
-Cw_degen degen AVSS 100f
-Cw_d2 d2 AVSS 3f
-Cw_start start AVSS 2f
-Cw_pd_b pd_b AVSS 5f
 
 .ends dapcdc_bias
