@@ -18,7 +18,9 @@ XMbl bias_load bias_load AVDD AVDD sg13_lv_pmos w=0.5u l=1u
 * In reset the first stage is self-biased and VINT sits at the integrator's
 * reset level, so the capacitor stores the difference and the comparator trips
 * when VINT returns to that level, at every corner.
-XCc VINT cin cap_cmim w=18u l=18u
+* LVS takes a MIM's top plate first. The layout puts it on cin, since it has
+* less capacitance to the substrate and the bottom plate shields it from below.
+XCc cin VINT cap_cmim w=18u l=18u
 Xinv rst_b RST AVDD AVSS sg13g2_inv_1
 
 * auto-zero switch, PMOS tee
@@ -55,13 +57,4 @@ XMo1n o2b o2 AVSS AVSS sg13_lv_nmos w=0.3u l=0.5u
 XMo1p o2b o2 AVDD AVDD sg13_lv_pmos w=0.6u l=0.5u
 Xo2 CMP o2b AVDD AVSS sg13g2_inv_1
 
-* wire load estimate
-Cw_cin cin AVSS 3f
-Cw_guard guard AVSS 1f
-Cw_o1 o1 AVSS 2f
-Cw_o2 o2 AVSS 2f
-Cw_o2b o2b AVSS 2f
-Cw_rst_b rst_b AVSS 2f
-Cw_bias_n bias_n AVSS 2f
-Cw_bias_load bias_load AVSS 2f
 .ends dapcdc_comparator
