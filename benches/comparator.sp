@@ -20,6 +20,10 @@ Csense sense 0 14p
 Cdrive drive sense 2.5p
 Xdrive drive drive_r avdd 0 sg13g2_buf_8
 
+* trapezoidal integration, as in the conversion decks; the last .option of a
+* name wins over the corner's
+.option method=trap
+
 * comparator, loaded by the phase latch's input gate
 Xcmp avdd_cmp 0 vint rst cmp ib_cmp dapcdc_comparator
 Xload latch_d cmp avdd avdd 0 sg13g2_nand2_1
@@ -93,7 +97,7 @@ Xbphi2 phi2 phi2_r avdd 0 sg13g2_buf_2
 
 .control
 save v(vint) v(cmp) v(xcmp.cin) v(xcmp.o1) i(vcmp)
-tran 10n $&t_stop 0 1u uic
+tran 10n $&t_stop 0 5u uic
 
 let half = vecmax(v(cmp)) / 2
 

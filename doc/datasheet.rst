@@ -117,7 +117,15 @@ hold switches open                              one clock before the reset is re
 count                                           from the run edge to the part's last
                                                 period, the n-th rise of phi1 after
                                                 it (n at most four)
+settle: both phases low, drive at AVSS,         32 clocks (1 us) from the end of the
+comparator free                                 count, before the next reset
 ==============================================  ==========================================
+
+The settle lets VINT return to its reset level before the comparator's
+auto-zero closes. Without it the drive fell into a closing auto-zero, and
+where that auto-zero settles downward slowly (the fs process, cold, or a high
+threshold on its PMOS) the next part's first period came out short, up to
+50 fF of error at 1 pF (see the note "Part end before reset").
 
 At N = 2 and N = 4 each phase is a single part, and a conversion is offset,
 reference, sensor. From N = 8 on, the parts of the three phases are
@@ -130,11 +138,12 @@ four periods do. At the slow corner with C_x = 2 pF and N = 64 that noise is
 periods (schematic, from .noise, ``make reference-noise``; see the note
 "Reference noise frozen at each resample").
 
-DONE rises when the sensor phase's last part ends. At tt with C_x = 1 pF and
+DONE rises at the end of the settle that follows the sensor phase's last
+part, so a START on DONE always finds the sequencer idle. At tt with C_x = 1 pF and
 N = 4 the counts are 280, 902 and 591, and DONE rises 64.6 us after START
 (convert bench, extracted core with the other blocks as schematics, in the
 results run below). At N = 64 each phase has 16 parts, and each part adds its
-96 clocks of reset and resample. Through the model at tt a conversion at 1 pF
+32 clocks of settle and 96 clocks of reset and resample. Through the model at tt a conversion at 1 pF
 counts 4,480, 14,432 and 9,456 clocks, and with the resets it takes about
 33,100 clocks, or 1.03 ms (``make linearity``, model with its parameters from
 the block simulations at tt).

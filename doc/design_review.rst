@@ -6,8 +6,10 @@ specification and the plan and worked concrete cases by hand (R1 to R9). A
 second reading of the plan added two cases (S1, S2). After the first cut
 landed, its netlists, benches and results were read as at a design review
 (C1 to C10), and the changed plan for the drawn core and the model was read
-again (D1 to D4). Each finding is kept here with the run or test that covers
-it. An open item is on the pending list, signoff/pending.
+again (D1 to D4). Once every row was met with the core drawn, the landed
+design was read again, with probe conversions on copies of CI's decks (E1 to
+E6). Each finding is kept here with the run or test that covers it. An open
+item is on the pending list, signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -138,3 +140,33 @@ it. An open item is on the pending list, signoff/pending.
      - moderate
      - dapcdc_core is a listed leaf with its layout in signoff/dapcdc.toml, and every bench holds it. gn, gp, sn, sp and pgate are labelled in the layout. The droop deck's device probes moved to a schematic-only diagnostic (make droop-leakage).
      - each bench's cells.spice holds the extracted core; dapcdc_core configuration (DRC, LVS, droop)
+   * - E1
+     - The first period after each reset was short wherever the comparator's auto-zero settles downward slowly. A part ended with the drive high and RST rising on RUN's falling clock, so the drive fell into a closing auto-zero and cin was left high through the PMOS of its tee. One conversion at 1 pF, N = 4, extracted core: 11.9 fF at fs 27 C, 20.8 fF at fs 1.08 V -20 C, 33.6 fF at fs 1.2 V -20 C, 50.1 fF at fs 1.32 V -20 C, and 32.9 fF at slow with 3 sigma offsets on XMn1 and XMaz1.
+     - serious
+     - Each part ends in two steps: RUN, the selects and so the drive fall at the part's last phi1 rise, and RST and SMP rise exactly 32 clocks later, timed by dapcdc_seq's settle state; DONE rises when the last settle ends. The bench control of the conversion decks ends its runs the same way. The crossed-corner and comparator-leakage notes are corrected (part-end-before-reset.rst). At fs and sf, -20 and 85 C, 1.08 and 1.32 V the conversion at 1 pF is at most 0.25 fF off (make mixed on c38cad1, extracted core, other blocks schematics); under mismatch see the mismatch records.
+     - every conversion bench prints each phase's first-period shortfall and its spread (accuracy, inl, convert, the model's transistor loop); comparator_residue under mismatch at every corner; logic bench (RST and SMP 32 clocks after RUN falls, SMP one clock before RST falls); make mixed and make mismatch (crossed-corners.rst, mismatch.rst)
+   * - E2
+     - The convert deck stopped when DONE passed 0.5 V and its measurement looked for DONE at half the supply, so a run at 1.15 V whose last DONE sample was 0.5097 V failed with valid counts.
+     - moderate
+     - One level, half of DVDD, which the deck both stops at and prints, and the measurement reads.
+     - tests/test_posts.py (DONE just past the level is found; a record that ends below it fails; a log without the level fails)
+   * - E3
+     - The convert bench had no solver retry; its trap run with a 20 ns step stopped with "timestep too small" on drx at ff 1.08 V -20 C and at slow with comparator offsets.
+     - moderate
+     - convert is a command bench on the conversion decks' solver ladder: the deck's trap run, then gear with trtol 1 and a 10 ns step, then trap with a 10 ns step, the rung that finished in both cases.
+     - tests/test_posts.py (the ladder ends on the rung that finishes, and fails when every rung stalls); convert at every corner
+   * - E4
+     - dapcdc_core's droop row stood pending as a tool fault, but signoff holds a row on the schematic while a listed block of its bench has no layout, and dapcdc_bias had none.
+     - serious
+     - dapcdc_bias is drawn (bias-layout.rst) and has its layout in both configurations, and the pending row is gone.
+     - signoff run of signoff/dapcdc_core.toml (droop on the extracted core and bias)
+   * - E5
+     - The model has no drive-side parasitic. With 40 pF at each sensor terminal the transistors and the model differ by about 9 fF at N = 8, so the sensor cases through the model do not judge drive-side parasitics.
+     - moderate
+     - Open. The drive-side term comes with the switched-current drive mode, whose sensor cases run with 40 pF through the model and the transistors.
+     - pending (drive_side_model)
+   * - E6
+     - benches/comparator.sp drove VINT from an ideal source held at V_X through the reset, so the reset disturbance of E1 could not appear there.
+     - moderate
+     - The bench feeds the comparator from the core's integrator and current sources, with C_off and C_ref on a drive buffer. A part ends with the drive high, the drive falls, and the reset follows 1 us later as in a conversion; cin - o1 is read at the next run edge. Its drift part re-centres VINT with the integrator's own reset line and steps VINT across the trip point for 1.5 ms while the comparator stays free.
+     - comparator_residue (10 samples at tt, slow and fast) and comparator_drift (each corner)

@@ -101,6 +101,11 @@ decisions. The half periods still shrink by about 0.08% within the reference
 phase at fast, which the comparator no longer explains.
 
 The fast-N, slow-P corner at 85 C, which the sign-off does not run, is the
-hardest for the PMOS switch. There the bench gives trip_offset_mv = +0.22 and
+hardest for the PMOS switch. There the bench gave trip_offset_mv = +0.22 and
 trip_drift_mv = -4.91, and a scratch probe with a 2 us reset instead of 3 us
-left 0.7 mV more offset, so the auto-zero settles with some margin.
+left 0.7 mV more offset. That probe held VINT still through the reset, so it
+could not show what a conversion does: the drive fell at the start of the
+reset and pushed cin up, and the auto-zero's PMOS brought it back down too
+slowly at fs and cold, so the auto-zero did not settle with margin there
+("Part end before reset"). The comparator bench now feeds VINT from the
+integrator, and the part's end comes 1 us before the reset.

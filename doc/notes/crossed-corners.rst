@@ -35,14 +35,53 @@ Every row is met at every crossing. The trim bench searches at 27 C, as the
 specification's trim rows do, so its figures differ from the others' corner
 temperature.
 
-One figure stands out. At fs the conversion at 1 pF is 11.9 fF from its
-value, where every other corner gives under 1 fF. The phase times show why.
-The first period of every phase is about 0.26 us shorter than the steady ones,
-because the loop starts from the reset level, except the sensor phase at fs,
-whose first period is 0.39 us short (4.305 us against a steady 4.693). The
-steady periods agree with sf. The first
-half period starts from the reset with the drive on DRX, which carries 10 pF
-of the sensor's parasitic against 2 pF on DRREF, through buf_8 with its slow
-PMOS. The cause was not traced further in this work. It is inside the
-specification's limit with 40% margin, and it is listed in the README's known
-limits.
+One figure stood out. At fs the conversion at 1 pF was 11.9 fF from its
+value, where every other corner gave under 1 fF: the first period of the
+sensor phase was 0.39 us short against 0.26 us in the other phases. This note
+first put that on DRX's slow edge. The cause was the end of each part, where
+the drive fell into the comparator's closing auto-zero and the auto-zero's
+PMOS then settled downward too slowly at fs. "Part end before reset" has the
+cause and the fix.
+
+Mixed processes at the ends of temperature and supply
+-----------------------------------------------------
+
+After that fix, the single conversion and the comparator bench ran once more
+at fs and sf, each at -20 C and 85 C and at 1.08 V and 1.32 V (``make
+mixed``, records/dapcdc_records.toml, on the tree of commit c38cad1; the
+core is the extracted layout, the other blocks schematics). The conversion is
+at Cx = 1 pF, N = 4, with M from the phi1 edge times. The spread is that of
+the first-period shortfall across the three phases. The comparator bench ends
+a part with the drive high, resets as dapcdc_seq does, and reads cin - o1 at
+the following run edge (the residue), VINT at the first crossing after it
+against the reset level, and
+the trip point's drift over 1.5 ms.
+
+===========  ==========  ==========  ==========  ===========  ===========
+Corner       error, fF   spread, ns  cin - o1,   first        drift, mV
+             (20)                    mV          crossing,
+                                                 mV
+===========  ==========  ==========  ==========  ===========  ===========
+fs -20 C     0.151       0.83        0.23        1.51         -0.14
+1.08 V
+fs -20 C     0.166       0.62        -0.45       1.58         -0.24
+1.32 V
+fs 85 C      0.248       1.46        2.18        1.70         -2.99
+1.08 V
+fs 85 C      0.181       0.77        1.86        1.85         -4.44
+1.32 V
+sf -20 C     0.153       0.65        0.53        1.58         -0.14
+1.08 V
+sf -20 C     0.156       0.68        0.58        1.60         -0.40
+1.32 V
+sf 85 C      0.234       1.70        0.63        1.71         -3.14
+1.08 V
+sf 85 C      0.196       1.31        0.91        1.77         -4.64
+1.32 V
+===========  ==========  ==========  ==========  ===========  ===========
+
+The worst conversion is 0.25 fF, against 20.8 fF and 50.1 fF at fs cold
+before the fix. The first crossing sits 1.5 to 1.9 mV above the reset level
+at every corner, which is the comparator's delay at the VINT slope, so the
+residue no longer shows in it. The drift over 1.5 ms is largest hot, as the
+comparator bench has shown at the fast corner.
