@@ -63,7 +63,8 @@ periods. dapcdc_integrator holds SENSE at its virtual ground V_X (0.36 to
 watches its output. dapcdc_phase blanks the comparator for about 250 ns after
 every drive step and makes phi1, which dapcdc_capsel buffers onto the selected
 drive pin. The current sources, their hold capacitors and the integrator form
-dapcdc_core, which is drawn. The other analog blocks are schematics so far.
+dapcdc_core. Every analog block is drawn, and the benches simulate their
+extracted layouts.
 
 Pins
 ----
@@ -230,10 +231,14 @@ one conversion at N = 64, 1 pF, fast        0.38 fF              extracted core,
                                                                  fast corner")
 trim under mismatch, worst of 10 samples    2.86% slow,          extracted core, ``make mismatch`` on 1484bea
                                             2.87% fast           (note "Mismatch")
-one conversion at 1 pF under mismatch,      0.41 to 0.46 fF      the same run
-3 samples at tt and at fast
-one conversion at 1 pF, crossed corners     under 1 fF, 11.9 fF  extracted core, ``make crossed`` on 3f17136
-                                            at fs                (note "Crossed corners")
+one conversion at 1 pF under mismatch,      0.032 to 0.086 fF    extracted core, other blocks schematic,
+10 samples at slow and at fs, 1.2 V, -20 C  slow, 0.009 to       ``make mismatch`` on c38cad1 (note
+                                            0.173 fF fs          "Mismatch")
+one conversion at 1 pF, crossed corners     under 1 fF           extracted core, ``make crossed`` on 3f17136
+                                                                 (note "Crossed corners")
+one conversion at 1 pF, fs and sf at -20    0.151 to 0.248 fF    extracted core, other blocks schematic,
+and 85 C, 1.08 and 1.32 V, and fs 27 C      (0.168 fF at fs      ``make mixed`` on c38cad1 (notes "Crossed
+                                            27 C)                corners" and "Part end before reset")
 ==========================================  ===================  ==============================================
 
 .. figure:: dapcdc_conversion.png
@@ -300,8 +305,11 @@ Block                         Area                        View and run
 ============================  ==========================  =============================================
 dapcdc_core                   207.8 um x 152.8 um,        layout, ``signoff run signoff/dapcdc_core.toml``
                               31,744 um2                  in the results run (DRC clean, LVS match)
-bias, comparator, phase,      not drawn
-capsel
+dapcdc_bias                   4,473 um2                   the same
+dapcdc_comparator             756 um2                     the same
+dapcdc_phase                  578 um2                     the same
+dapcdc_capsel                 796 um2                     the same
+analog blocks together        38,347 um2                  the sum; the blocks are not yet assembled
 dapcdc_seq                    16,738 um2 of cells,        routed sequencer, flow bench in the results run
                               37,476 um2 of core at 40%
                               utilisation
@@ -330,9 +338,6 @@ Known limits
 * The model assumes that every drive step settles. The drive-side parasitic
   of a sensor case has no term in it, so large drive-side loads are not
   judged by the sensor cases.
-* At the crossed corner fs (ff NMOS, ss PMOS) a conversion at 1 pF is 11.9 fF
-  off, against under 1 fF at the other corners, because the sensor phase's
-  first period is short. The cause has not been traced.
 * At the slow corner the trim range is nearly used up. Two of ten mismatch
   samples trim to code 15, and one is left 2.8% from 1 uA.
 * The analog current at the fast corner is 21.3 uA during a conversion. The
@@ -341,5 +346,6 @@ Known limits
   time at the slow corner could give, is not caught as too short.
 * The sequencer draws about 385 uA at 32 MHz by the flow's estimate, mostly in
   its clock tree. It has no clock gating of its own.
-* The idle current has not been simulated, and the macro's whole area is not
-  known until every analog block is drawn.
+* The idle current has not been simulated. The analog blocks are drawn one
+  by one and not yet assembled into a drawn dapcdc_analog, so the macro's
+  whole area and its top-level wiring are not known.

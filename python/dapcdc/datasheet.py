@@ -14,13 +14,14 @@ PENDING = "signoff/pending"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 DRAWN = "dapcdc_core"
 
-# signoff calls every row of dapcdc "schematic", because dapcdc_bias has no
-# layout, while each bench that holds the core simulates its extracted netlist.
-# The model and the sequencer's rows simulate no netlist at all.
+# Every analog block is drawn, and each bench that holds one simulates its
+# extracted netlist. signoff still calls such a row "schematic" where the bench
+# also holds kit cells of its own (control buffers, a gate load), which are no
+# block of the macro. The model and the sequencer's rows simulate no netlist.
 ROW_VIEWS = {
     "resolution": "model",
     "sensor_cases": "model",
-    "model_agreement": "model against extracted core",
+    "model_agreement": "model against extracted blocks",
     "logic_bench": "RTL with the model",
     "logic_reset": "RTL",
     "flow_routed": "routed sequencer",
@@ -28,7 +29,7 @@ ROW_VIEWS = {
     "flow_hold": "routed sequencer",
     "logic_current": "routed sequencer",
 }
-DRAWN_VIEW = "extracted core, other blocks schematic"
+DRAWN_VIEW = "extracted blocks"
 SCHEMATIC_VIEW = "schematic"
 
 CONDITION_UNITS = {"vdd": "V", "temp": "C"}

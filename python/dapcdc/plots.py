@@ -11,7 +11,7 @@ from dapcdc.measure import MeasureError, read_figures, read_wrdata
 from dapcdc.trim import CODES, RESULT, SEARCH_TEMP, TARGET_A
 
 DPI = 100
-CORE_VIEW = "extracted core, other blocks schematic"
+CORE_VIEW = "extracted blocks"
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
 
@@ -121,7 +121,7 @@ def trim(folder, out):
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
     axis.set_title(f"Held integration current at {SEARCH_TEMP} C, circles at the chosen code\n"
-                   "(extracted core, dapcdc_bias schematic)", fontsize=9)
+                   "(extracted core and bias)", fontsize=9)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     save(figure, out, run_text)
 

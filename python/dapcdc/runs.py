@@ -141,36 +141,33 @@ def print_shortfalls(label, values):
 
 
 def run_row(cases_pf, folder, max_step_ns=100, periods=PERIODS, shared=False):
-    """Run a row of conversions.
+    """Run a row of conversions in one deck, after one wake-up.
 
-    With shared, one deck runs one offset and one reference phase for every
-    sensor value; otherwise each value gets a whole conversion of its own,
-    one deck after another, each in a folder of its own under folder.
-    Returns M for each sensor value and the count of extra and missing phi1
-    edges over all phases, and prints each phase's first-period shortfall with
-    the largest spread of it across the phases of a deck.
+    With shared, the deck runs one offset and one reference phase for every
+    sensor value, then a sensor phase for each; otherwise each value gets a
+    whole conversion of its own, one after another, with its own sensor on
+    SENSE in all three phases. Returns M for each sensor value and the count
+    of extra and missing phi1 edges over all phases, and prints each phase's
+    first-period shortfall with the largest spread of it across the phases of
+    a conversion.
     """
     if not (Path.cwd() / CONTROL).is_file():
         raise MeasureError(f"{CONTROL} is missing; run make rtl")
+    times, extra, missing, short = simulate(cases_pf, folder, max_step_ns, periods, shared)
     if shared:
-        times, extra, missing, short = simulate(cases_pf, folder, max_step_ns, periods, True)
         if len(times) != len(cases_pf) + 2:
             raise MeasureError(f"{len(times)} phases for {len(cases_pf)} sensor values")
         ms = [ratio(times[0], times[1], t_x) for t_x in times[2:]]
         print_shortfalls("offset, reference and sensor phases", short)
         worst = spread(short)
     else:
-        ms, extra, missing, worst = [], 0, 0, 0.0
-        for c_x_pf in cases_pf:
-            times, more, fewer, short = simulate((c_x_pf,), folder / f"cx_{c_x_pf:.2f}p",
-                                                 max_step_ns, periods, False)
-            if len(times) != 3:
-                raise MeasureError(f"{len(times)} phases for Cx = {c_x_pf} pF")
-            ms.append(ratio(*times))
-            extra += more
-            missing += fewer
-            print_shortfalls(f"cx {c_x_pf:.2f} pF", short)
-            worst = max(worst, spread(short))
+        if len(times) != 3 * len(cases_pf):
+            raise MeasureError(f"{len(times)} phases for {len(cases_pf)} conversions")
+        ms, worst = [], 0.0
+        for k, c_x_pf in enumerate(cases_pf):
+            ms.append(ratio(*times[3 * k:3 * k + 3]))
+            print_shortfalls(f"cx {c_x_pf:.2f} pF", short[3 * k:3 * k + 3])
+            worst = max(worst, spread(short[3 * k:3 * k + 3]))
     if extra or missing:
         print(f"{extra} extra and {missing} missing phi1 edges")
     print(f"shortfall_spread_ns = {worst * 1e9:.2f}")

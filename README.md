@@ -18,7 +18,7 @@ resample freezes.
 
 ```
                  +------------------- dapcdc_analog (AVDD, AVSS) ---------------------+
- PD ------------>| dapcdc_bias ---ib_isrc--> +-- dapcdc_core (drawn) ---------------+ |
+ PD ------------>| dapcdc_bias ---ib_isrc--> +-- dapcdc_core -----------------------+ |
  TRIM[3:0] ----->|  PMOS beta multiplier     | dapcdc_isrc: sink and source, x4     | |
                  |  on rppd, start-up        | replicas, trim DAC, hold switches,   | |
                  |                           | cap_cmim hold caps, PD, steering     | |
@@ -38,16 +38,38 @@ resample freezes.
                  +---------------------------------------------------------------------+
 ```
 
-The blocks are hand-written SPICE subcircuits in spice/, one a file. The core
-(dapcdc_isrc and dapcdc_integrator) is drawn by layout/dapcdc_core.py from the
-kit's PCells, and every bench that holds it simulates its extracted netlist.
-The sequencer is rtl/dapcdc_seq.sv, and model/dapcdc_pm.sv is a real-number
-model of the loop whose parameters come from block simulations at each
-corner. Benches are ngspice decks in benches/ and Icarus benches in tb/, and
-the measurements are in python/dapcdc. doc/datasheet.rst describes the macro
-for its users.
+The blocks are hand-written SPICE subcircuits in spice/, one a file. Every
+analog block is drawn by its own klayout.db script in layout/ from the kit's
+PCells and the kit's own standard-cell layouts, and every bench that holds a
+block simulates its extracted netlist. The sequencer is rtl/dapcdc_seq.sv,
+and model/dapcdc_pm.sv is a real-number model of the loop whose parameters
+come from block simulations at each corner. Benches are ngspice decks in
+benches/ and Icarus benches in tb/, and the measurements are in
+python/dapcdc. doc/datasheet.rst describes the macro for its users.
+
+Each part of a phase ends in two steps. At its last phi1 rise RUN falls, so
+both phases go low and the drive returns to AVSS while the comparator is
+still free, and 32 clocks later the integrator reset and the resample begin.
+The comparator's auto-zero then closes on a settled VINT at every corner
+(doc/notes/part-end-before-reset.rst).
+
+| Block | Layout | Area (um2) | Note |
+|---|---|---|---|
+| dapcdc_core (isrc and integrator) | layout/dapcdc_core.py | 31,744 | core-layout.rst |
+| dapcdc_bias | layout/dapcdc_bias.py | 4,473 | bias-layout.rst |
+| dapcdc_comparator | layout/dapcdc_comparator.py | 756 | comparator-layout.rst |
+| dapcdc_phase | layout/dapcdc_phase.py | 578 | phase-layout.rst |
+| dapcdc_capsel | layout/dapcdc_capsel.py | 796 | capsel-layout.rst |
+| all five | | 38,347 (0.038 mm2, aim under 0.05) | |
+
+The areas are signoff's figures (CELL.area_um2) from the final run below. The
+blocks are not yet assembled into a drawn dapcdc_analog.
 
 ![dapcdc_core layout](doc/dapcdc_core_layout.png)
+
+| dapcdc_bias | dapcdc_comparator | dapcdc_phase | dapcdc_capsel |
+|---|---|---|---|
+| ![](doc/dapcdc_bias_layout.png) | ![](doc/dapcdc_comparator_layout.png) | ![](doc/dapcdc_phase_layout.png) | ![](doc/dapcdc_capsel_layout.png) |
 
 ## Results
 
@@ -210,9 +232,11 @@ cases), which is `make check` after the set-up:
 Longer runs are make targets whose results are recorded in doc/notes:
 `make parts` (one conversion at N = 8 through the sequencer, tt),
 `make linearity` (the model at N = 64 over 0.2 to 2.0 pF, model-linearity.rst),
-`make crossed` (each block's short bench at the crossed corners,
-crossed-corners.rst), `make mismatch` (trim with 10 samples at slow and fast,
-one conversion with 3 at tt and fast, mismatch.rst), `make long-conversion`
+`make crossed` (each block's short bench at the crossed corners, then
+`make mixed`, the conversion and the comparator bench at fs and sf at both
+ends of temperature and supply, crossed-corners.rst), `make mismatch` (trim
+with 10 samples at slow and fast, one conversion with 10 at slow and at fs
+-20 C, mismatch.rst), `make long-conversion`
 (N = 64 at fast, long-conversion.rst), `make reference-noise` (the frozen
 reference noise from .noise, reference-noise.rst) and `make droop-leakage`
 (hold-node leakage by device, schematic). These run
@@ -240,19 +264,21 @@ Each departure from the first design is explained in a note in doc/notes:
 | dapcdc_seq | replicas off while idle | hold switches closed while idle and in power-down | design review S1 |
 | dapcdc_seq | one sample a phase | parts of four periods, interleaved, for N of 8 or more | reference-noise.rst |
 | dapcdc_seq | short-phase floor of 32 clocks a period | derived floor of 28 clocks a period | sequencer-short-floor.rst |
+| dapcdc_seq | RST and SMP rise as RUN falls | RUN and the drive fall first, RST and SMP 32 clocks later | part-end-before-reset.rst |
+| dapcdc_comparator | VINT on the MIM's top plate | cin on the top plate, which has less capacitance to the substrate | comparator-layout.rst |
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, dapcdc_core and dapcdc_analog above them |
-| layout/ | the klayout.db script of dapcdc_core and its picture |
+| layout/ | one klayout.db script a drawn block, the drawing module they share (drawing.py) and the picture script |
 | rtl/ | dapcdc_seq.sv |
 | model/ | dapcdc_pm.sv, the real-number model of the loop |
 | flow/ | the OpenROAD flow script of dapcdc_seq, its configuration and constraints |
 | tb/ | the sequencer's logic bench and reset test, the model's bench, the d_cosim wrapper and the bench control of the conversion decks |
 | benches/ | ngspice decks, one per row group |
-| python/dapcdc/ | measurements and the command benches (accuracy, inl, trim, model, resolution, cases), the datasheet's table and plots |
+| python/dapcdc/ | measurements and the command benches (accuracy, inl, convert, trim, model, resolution, cases), the datasheet's table and plots |
 | tests/ | pytest tests; tests/faults holds the planted faults and tests/cases the sensor cases |
 | signoff/ | the configurations, the locked limits and the pending list |
 | records/ | the configuration of the runs outside CI |
