@@ -4,35 +4,7 @@
 import os
 import sys
 
-import klayout.db as db
-
-from drawing import KIT, METALS, Block, Finger, ly, mim_array, mos_row
-
-# label points of the kit cells' pins, inside their Metal1
-_cells = {}
-
-
-def kit_cell(name):
-    """A kit standard cell without its labels and boundary, its width, and the point of
-    each pin label."""
-    if name in _cells:
-        return _cells[name]
-    library = db.Layout()
-    library.read(os.path.join(KIT, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
-    source = library.cell(name)
-    boundary = db.DBox()
-    for shape in source.shapes(library.layer(189, 4)).each():
-        boundary += shape.dbbox()
-    points = {shape.text.string: shape.text.position().to_dtype(library.dbu)
-              for shape in source.shapes(library.layer(8, 25)).each()}
-    cell = ly.create_cell(name)
-    cell.copy_tree(source)
-    for index in ly.layer_indexes():
-        info = ly.get_info(index)
-        if info.datatype == 25 or (info.layer, info.datatype) == (189, 4):
-            cell.shapes(index).clear()
-    _cells[name] = cell, boundary.width(), points
-    return _cells[name]
+from drawing import METALS, Block, Finger, mim_array, mos_row, pin_points, standard_cell
 
 
 def cell_row(top, x, y, cells):
@@ -40,11 +12,12 @@ def cell_row(top, x, y, cells):
     points of the nets, and the row's right edge."""
     points = {}
     for name, nets in cells:
-        cell, width, pins = kit_cell(name)
+        cell, boundary, _ = standard_cell(name)
+        pins = pin_points(name)
         top.insert(cell, x, y)
         for pin, net in nets.items():
             points[net] = (x + pins[pin].x, y + pins[pin].y)
-        x += width
+        x += boundary.width()
     return points, x
 
 

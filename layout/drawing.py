@@ -391,6 +391,23 @@ def mim_array(name, top_net, bottom_net, w, l, units, gap=1.2):
 
 
 _standard_cells = {}
+_kit_cells = []
+
+
+def kit_library():
+    """The kit's standard-cell GDS, read once."""
+    if not _kit_cells:
+        library = db.Layout()
+        library.read(os.path.join(KIT, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
+        _kit_cells.append(library)
+    return _kit_cells[0]
+
+
+def pin_points(name):
+    """The point of each pin label of a kit standard cell, which lies on the pin's own Metal1."""
+    library = kit_library()
+    return {shape.text.string: shape.text.position().to_dtype(library.dbu)
+            for shape in library.cell(name).shapes(library.layer(8, 25)).each()}
 
 
 def standard_cell(name):
@@ -400,8 +417,7 @@ def standard_cell(name):
     """
     if name in _standard_cells:
         return _standard_cells[name]
-    library = db.Layout()
-    library.read(os.path.join(KIT, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
+    library = kit_library()
     source = library.cell(name)
     boundary = db.DBox()
     for shape in source.shapes(library.layer(189, 4)).each():

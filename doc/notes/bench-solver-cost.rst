@@ -90,7 +90,8 @@ clock instead.
 What the benches do now
 -----------------------
 
-The inl bench is one ngspice run, the accuracy bench three. A bench control in
+The inl bench is one ngspice run, and so is the accuracy bench, whose three
+conversions follow one wake-up (below). A bench control in
 co-simulation (tb/dapcdc_bench_ctl.sv) wakes the macro and runs the phases,
 and ends each run on the loop's own N-th period, so no window is sized for the
 slowest corner. The sensor's value changes in a reset. The inl bench runs one
@@ -114,3 +115,54 @@ every node saved) held 264 steps under 50 ps; the node that moved most in
 each was spread over the phase logic (the latch's input and inner nodes, the
 comparator's output, the capsel's drive, the kit buffers' inner gates), 20
 steps at most on any one node, so no single edge sets the cost.
+
+Every block drawn
+-----------------
+
+With the bias, comparator, phase logic and capsel drawn, each conversion
+simulates their extracted netlists, and each adds devices and wiring. The
+extraction writes every finger of a multi-finger device as a device of its
+own: the capsel's two sg13g2_buf_8 pin drivers are 8 devices in the kit's
+netlist and 44 extracted, and the bias's pair of nine 2-finger units becomes
+18 devices and 4 dummies. The five extracted blocks hold 426 transistors,
+where their schematics, kit cells included, hold 230 device instances with
+several fingers each.
+
+One conversion at tt, Cx = 1 pF (the single record, ``signoff sim`` on
+scratch copies of records/dapcdc_records.toml, tree of commit 7522fe3, four
+runs side by side on an idle machine of 8 cores), CPU time:
+
+=========================================  =========  ========
+Drawn (extracted)                          CPU (s)    Against
+                                                      the core
+=========================================  =========  ========
+the core only, other blocks schematic      336        1.00
+the core and dapcdc_capsel                 367        1.09
+the core and dapcdc_bias                   369        1.10
+every analog block                         419        1.25
+=========================================  =========  ========
+
+M moved by at most 0.02 fF between them (0.167 to 0.187 fF). The phase
+logic's extraction is not what costs: over the first 50 us of the same deck
+(wake-up, offset and most of the reference phase), the phase block drawn took
+45,359 Newton iterations at 12,132 time points, and as a schematic 47,194 at
+12,921, for 273 s and 284 s of CPU side by side. Nine tenths of the time is
+spent loading the matrix, that is in evaluating the devices, so the time
+follows the device count as much as the number of steps. Replacing the two
+sg13g2_dlygate4sd1_1 of the non-overlap generator by sg13g2_buf_1 (a leaner
+phase block) saved 2.3% of the iterations over the same 50 us, and
+``.option bypass=1`` saved none, so neither was kept.
+
+The accuracy bench now runs its three conversions in one deck, after one
+wake-up, each with its own sensor value on SENSE in all three phases, as the
+bench control's unshared mode already ran them. That saves two wake-ups and
+two model loads a corner. Side by side at tt, the accuracy bench took 1,271 s
+of CPU on commit 581cd97 (every block drawn, one deck) and 945 s on commit
+a34672a (the core drawn, three decks), so the extraction still costs the
+bench about a third more than before.
+
+The comparator bench integrates with trap and a 5 us step limit: at tt its
+drift run took 179 s of CPU against 225 s with gear and a 1 us limit, side by
+side, with the residue 1.229 against 1.225 mV and the drift -0.23 against
+-0.20 mV. Its residue runs (10 samples at each corner) take about 34 s each,
+12 s of it the model load.

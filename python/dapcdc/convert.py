@@ -2,7 +2,6 @@
 counts, and the supply current over the conversion."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -23,24 +22,15 @@ WAVES = ("phi", "run", "start", "done", "idd")
 def deck_text(header, netlist, root, options="", max_step_ns=MAX_STEP_NS, nsel=None):
     """benches/convert.sp with the corner's header and netlist, the sequencer's deck
     written in, and options on an .option line after the bench's own."""
-    text = BENCH.read_text()
-    title, _, rest = text.partition("\n")
-    body, _, control = rest.partition(".control")
     sequencer = SEQUENCER.read_text().replace("$ROOT", str(root))
-    if ".include benches/sequencer.sp" not in body:
-        raise MeasureError(f"{BENCH} does not include {SEQUENCER}")
-    body = body.replace(".include benches/sequencer.sp", sequencer)
-    body = re.sub(r"(?m)^\.csparam maxstep=.*$", f".csparam maxstep={max_step_ns}n", body)
-    return "\n".join([
-        title,
-        f".include {header}",
-        f".include {netlist}",
-        body,
-        f".option {options}" if options else "",
-        # the last .param of a name wins
-        f".param nsel={nsel}" if nsel is not None else "",
-        ".control" + control,
-    ])
+
+    def edit(body):
+        if ".include benches/sequencer.sp" not in body:
+            raise MeasureError(f"{BENCH} does not include {SEQUENCER}")
+        return body.replace(".include benches/sequencer.sp", sequencer)
+
+    return runs.assemble(BENCH, header, netlist, max_step_ns, options,
+                         f".param nsel={nsel}" if nsel is not None else "", edit)
 
 
 def measure(folder, log):

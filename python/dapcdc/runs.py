@@ -40,32 +40,43 @@ def sensor_row(cases_pf):
     return float(cases[0]), step
 
 
-def deck_text(cases_pf, header, netlist, root, max_step_ns, periods=PERIODS, shared=False,
-              options="", phases=3):
-    """The conversion deck for a row of sensor values, with the corner's header and netlist.
+def assemble(bench, header, netlist, max_step_ns, options="", params="", edit=None):
+    """A bench deck with the corner's header and netlist in front, edit applied to its
+    netlist part, and its step limit set.
 
     options go on an .option line after the bench's own, so they win over it and
-    over the corner's. phases = 2 runs the offset and reference phases alone.
+    over the corner's, and params go last, since the last .param of a name wins.
     """
-    first, step = sensor_row(cases_pf)
-    text = BENCH.read_text()
-    title, _, rest = text.partition("\n")
+    title, _, rest = Path(bench).read_text().partition("\n")
     body, _, control = rest.partition(".control")
-    body = body.replace("$ROOT", str(root))
-    body = re.sub(r'"\+periods=\d+"', f'"+periods={periods}"', body)
-    body = re.sub(r'"\+sensors=\d+"', f'"+sensors={len(cases_pf)}"', body)
-    body = re.sub(r'"\+shared=\d+"', f'"+shared={int(shared)}" "+phases={phases}"', body)
+    if edit is not None:
+        body = edit(body)
     body = re.sub(r"(?m)^\.csparam maxstep=.*$", f".csparam maxstep={max_step_ns}n", body)
-    # the last .param of a name wins, so the row goes after the bench's own
     return "\n".join([
         title,
         f".include {header}",
         f".include {netlist}",
         body,
         f".option {options}" if options else "",
-        f".param cx_first={first:.6g}p cx_step={step:.6g}p",
+        params,
         ".control" + control,
     ])
+
+
+def deck_text(cases_pf, header, netlist, root, max_step_ns, periods=PERIODS, shared=False,
+              options="", phases=3):
+    """The conversion deck for a row of sensor values, with the corner's header and netlist.
+    phases = 2 runs the offset and reference phases alone."""
+    first, step = sensor_row(cases_pf)
+
+    def edit(body):
+        body = body.replace("$ROOT", str(root))
+        body = re.sub(r'"\+periods=\d+"', f'"+periods={periods}"', body)
+        body = re.sub(r'"\+sensors=\d+"', f'"+sensors={len(cases_pf)}"', body)
+        return re.sub(r'"\+shared=\d+"', f'"+shared={int(shared)}" "+phases={phases}"', body)
+
+    return assemble(BENCH, header, netlist, max_step_ns, options,
+                    f".param cx_first={first:.6g}p cx_step={step:.6g}p", edit)
 
 
 # Solver ladder
