@@ -174,22 +174,28 @@ so compare these figures as ratios.
 
 ## Known limits
 
-- CI's CPU time is over its aim (above, and signoff/pending, ci_cpu).
-- dapcdc_core's droop row stays open in signoff while dapcdc_bias has no
-  layout; the item droop/schematic on the extracted core passes (0.135%).
+- CI's CPU time is over its aim, and further from it than before the blocks
+  were drawn (above, and signoff/pending, ci_cpu).
+- The blocks are drawn and checked one by one and not yet assembled into a
+  drawn dapcdc_analog (signoff/pending, analog_assembly).
+- The extraction gives no n-well capacitance, so the bias's degen node, whose
+  K-side wells sit on it, has none in the benches (bias_well_capacitance).
+- Benches that feed the macro through kit buffers (the control pins) or load
+  it with a kit gate hold those cells as the kit's netlists, so signoff calls
+  their rows "on the schematic" although every block of the macro is
+  extracted.
 - At N = 64 the parts' counts round alike without noise, so the model's INL
   there is 1.94 fF rather than the 0.2 fF that the count length suggests
   (model-linearity.rst). In CI the parts (N of 8 or more) run only through
   the model; one conversion at N = 8 on transistors (`make parts`) gave the
   model's counts.
-- The crossed corner fs (ff NMOS, ss PMOS) converts 1 pF 11.9 fF off, against
-  under 1 fF elsewhere: the sensor phase's first period is short. The cause
-  was not traced (crossed-corners.rst).
+- The model has no drive-side parasitic, so the sensor cases do not judge
+  large drive-side loads (drive_side_model).
 - Two of ten mismatch samples at the slow corner trim to the top code, and
   one is left at 2.8% (mismatch.rst).
-- The sequencer draws about 385 uA at 32 MHz (estimate), and a loop that
-  chatters slower than 28 clocks a period is not caught as too short
-  (sequencer-short-floor.rst).
+- The sequencer draws several hundred uA at 32 MHz (the flow's estimate), and
+  a loop that chatters slower than 28 clocks a period is not caught as too
+  short (sequencer-short-floor.rst).
 
 ## Pins
 
