@@ -1,15 +1,24 @@
 """Drawing for dapcdc's layout scripts: the kit's rules and PCells, device rows, arrays and wiring."""
 
+import atexit
 import json
 import math
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 PYCELLS = os.path.join(KIT, "libs.tech/klayout/python")
 sys.path += [PYCELLS, os.path.join(PYCELLS, "pycell4klayout-api/source/python")]
+
+# The PCell library writes and then removes a preprocessed module under a fixed
+# name in the temporary folder while it loads, so two layout builds that start
+# together remove each other's file. Each build gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="dapcdc-layout-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 
 with open(os.path.join(PYCELLS, "sg13g2_pycell_lib/sg13g2_tech.json")) as rules:
