@@ -141,13 +141,13 @@ periods (schematic, from .noise, ``make reference-noise``; see the note
 
 DONE rises at the end of the settle that follows the sensor phase's last
 part, so a START on DONE always finds the sequencer idle. At tt with C_x = 1 pF and
-N = 4 the counts are 280, 902 and 591, and DONE rises 64.6 us after START
-(convert bench, extracted core with the other blocks as schematics, in the
-results run below). At N = 64 each phase has 16 parts, and each part adds its
+N = 4 the counts are 282, 903 and 593, and DONE rises 67.7 us after START
+(convert bench, every block extracted, in the results run below). At N = 64 each phase has 16 parts, and each part adds its
 32 clocks of settle and 96 clocks of reset and resample. Through the model at tt a conversion at 1 pF
-counts 4,480, 14,432 and 9,456 clocks, and with the resets it takes about
-33,100 clocks, or 1.03 ms (``make linearity``, model with its parameters from
-the block simulations at tt).
+counts 4,480, 14,432 and 9,456 clocks (``make linearity`` on 6629894, model
+with its parameters from the block simulations at tt). With 48 parts, each
+adding 128 clocks of settle, reset and resample, a conversion takes about
+34,600 clocks, or 1.08 ms, a figure worked out from those counts and not run.
 
 ERR rises with DONE, and every count reads zero, when the conversion is ended
 early:
@@ -270,13 +270,13 @@ Current budget
 ==================================================  ===========  ==============================================
 Condition                                           AVDD         View and run
 ==================================================  ===========  ==============================================
-converting, tt, 1 pF, N = 4 (limit 16 uA at tt)     14.1 uA      convert bench, extracted core with the other
-                                                                 blocks as schematics, results run
-converting, slow                                    9.97 uA      the same bench and run, printed, not judged
-converting, fast                                    21.3 uA      the same bench and run, printed, not judged
+converting, tt, 1 pF, N = 4 (limit 16 uA at tt)     14.1 uA      convert bench, every block extracted,
+                                                                 results run
+converting, slow                                    9.94 uA      the same bench and run, printed, not judged
+converting, fast                                    21.1 uA      the same bench and run, printed, not judged
 power-down, fast, 20 us after PD                    0.41 uA      pd bench, results run
 idle, READY high between conversions                not run
-DVDD, sequencer at 32 MHz, tt                       385 uA       routed sequencer at the typical Liberty,
+DVDD, sequencer at 32 MHz, tt                       450 uA       routed sequencer at the typical Liberty,
                                                                  every input toggling in 0.1 of the clocks
                                                                  (flow bench, results run)
 ==================================================  ===========  ==============================================
@@ -339,11 +339,11 @@ Known limits
   judged by the sensor cases.
 * At the slow corner the trim range is nearly used up. Two of ten mismatch
   samples trim to code 15, and one is left 2.8% from 1 uA.
-* The analog current at the fast corner is 21.3 uA during a conversion. The
+* The analog current at the fast corner is 21.1 uA during a conversion. The
   16 uA limit is set at tt only.
 * A loop that chatters at more than 28 clocks a period, which a long blanking
   time at the slow corner could give, is not caught as too short.
-* The sequencer draws about 385 uA at 32 MHz by the flow's estimate, mostly in
+* The sequencer draws about 450 uA at 32 MHz by the flow's estimate, mostly in
   its clock tree. It has no clock gating of its own.
 * The idle current has not been simulated. The analog blocks are drawn one
   by one and not yet assembled into a drawn dapcdc_analog, so the macro's

@@ -113,7 +113,7 @@ item is on the pending list, signoff/pending.
    * - C7
      - One conversion cost 281 to 1,400 s of CPU, and CI ran 34 of them, 20 ngspice processes at once on 8 cores.
      - moderate
-     - A bench control ends each run on the loop's own N-th period, so no window is sized for the slow corner; the inl bench shares one offset and one reference phase among its six values; the accuracy bench runs a whole conversion a value, because a shared phase sees another sensor load (up to 7.5 fF of gain error); no 1 ns step limit; the sequencer's clock in the event domain; the trim DAC in 1.5 um fingers (46 extracted devices, not 142); trap integration in the conversion decks (gear on a retry) and the convert bench (bench-solver-cost.rst). Not met: CI took 7,042 s of CPU, 6.36 times one run of the landed deck timed beside it (1,107 s), before the model, flow and sensor-case benches, and takes 7,966 s (133 CPU-minutes, 8.22 times a reference run of 969 s) with them, against five times and about 100 CPU-minutes (pending, ci_cpu). trtol = 7 with trap stopped three of seven decks, so it was not kept.
+     - A bench control ends each run on the loop's own N-th period, so no window is sized for the slow corner; the inl bench shares one offset and one reference phase among its six values; the accuracy bench runs a whole conversion a value, because a shared phase sees another sensor load (up to 7.5 fF of gain error); no 1 ns step limit; the sequencer's clock in the event domain; the trim DAC in 1.5 um fingers (46 extracted devices, not 142); trap integration in the conversion decks (gear on a retry) and the convert bench (bench-solver-cost.rst). Not met: CI took 7,042 s of CPU, 6.36 times one run of the landed deck timed beside it (1,107 s), before the model, flow and sensor-case benches, and takes 7,966 s (133 CPU-minutes, 8.22 times a reference run of 969 s) with them, against five times and about 100 CPU-minutes (pending, ci_cpu). trtol = 7 with trap stopped three of seven decks, so it was not kept. With every block drawn, the comparator's residue under mismatch and three slow-corner decks rerun after a stall on drx, CI took 17,080 s, 13.1 times a reference run of 1,300 s beside it (CI on 60b9646), further from the aim; the accuracy bench's three conversions now share one wake-up, and a leaner phase block was tried and saved 2.3% of the iterations (bench-solver-cost.rst).
      - README (CPU time of one conversion and of CI, as a ratio)
    * - C8
      - The replica and copy resistors were m=4 instances, which share one mismatch draw.

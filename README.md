@@ -73,104 +73,110 @@ blocks are not yet assembled into a drawn dapcdc_analog.
 
 ## Results
 
-Every figure below comes from the final run of .ci/run (`make check`, then
-`signoff run` on both configurations) on a clean clone of commit 071a44d, on
-2026-12-21. The three runs before it, on 87d87af, a01337e and 338ae2d, gave
-the same figures in every row. dapcdc ends in SIGNOFF PASS. dapcdc_core ends in SIGNOFF OPEN, and
-its one open item is the droop row, which signoff holds open while
-dapcdc_bias, which feeds the drawn core in the bench, has no layout (a
-'tool:' row of signoff/pending). In every transistor bench the core is its
-extracted layout and the other blocks (bias, comparator, phase logic, capsel)
-are schematics; signoff labels such a figure "on the schematic", since not
-every block of the bench is drawn. The model's figures use parameters from
-block simulations of those same netlists at the same corner. The corners are
-tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap wcs) and fast (ff,
-1.32 V, 85 C, res and cap bcs).
+Every figure below comes from the last run of .ci/run on a clean clone of
+commit 60b9646, on 2026-12-21, 8 cores, with ../shared beside it and an empty
+HOME. In that run every row of both configurations was met, and so were the
+logic fault and the integrator fault. The third planted fault failed to
+build: two layout builds started together and removed each other's
+temporary file in the kit's PCell library. That hazard is fixed on dff6262,
+whose layouts are the same, and on a clean clone of it the drawn-block
+configuration (signoff/dapcdc_core.toml, never reached in the run above)
+ended in SIGNOFF PASS, with both of its layout faults caught, and dapcdc's
+faults were run again with `signoff run --only faults` (FAULTS). Every analog block is drawn, and every transistor bench simulates
+the extracted netlists of all five. signoff still calls a row "on the
+schematic" where the bench also holds kit cells of its own (the buffers on
+the control pins, a gate that loads the comparator). The model's figures use
+parameters from block simulations of those same netlists at the same corner.
+The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap wcs)
+and fast (ff, 1.32 V, 85 C, res and cap bcs).
 
 | Row | Limit | tt | slow | fast | View, bench |
 |---|---|---|---|---|---|
-| accuracy, worst \|M C_ref - C_x\| of 0.5, 1.0, 1.5 pF, N = 4 | at most 20 fF | 0.51 | 0.85 | 0.44 | transistors, accuracy |
-| inl, 0.2 to 2.0 pF (six values), N = 4, tt at 1.08 / 1.32 V | at most 4 fF (stretch 2) | 0.091 / 0.086 | | | transistors, inl |
-| resolution, rms of M C_ref at N = 64, 1 and 2 pF, quantization included | at most 2 fF | | 0.94 | | model (noise from .noise), resolution |
-| model_agreement, mean phi period of an offset and a reference phase | at most 2% | 0.274 | 0.095 | 0.39 | model against transistors, model |
-| function_tt and function, whole converter with dapcdc_seq, 1 pF, from the counts | at most 20 fF | 0.00 | 0.00 | 2.00 | transistors and RTL, convert |
-| supply_current, analog, over a conversion | at most 16 uA | 14.13 | | | transistors, convert |
-| wake_time, PD release to READY | at most 20 us | 16.08 | 16.08 | 16.08 | transistors and RTL, wake |
-| wake_iref and wake_ihold, at READY against final | at most 1% | 0.00 | 0.00 | 0.00 | transistors, wake |
-| droop, held current over 150 us | at most 0.5% | | | 0.135 | transistors, droop (both configurations) |
-| trim, after trim at 27 C | at most 5% | 1.48 | 1.77 | 1.66 | transistors, trim |
-| trim_mismatch, 10 samples at tt | at most 5% | 1.94 (worst) | | | transistors, trim |
-| trim_untrimmed, code 8 at 27 C | reported | -1.48 | -14.27 | +12.87 | transistors, trim |
-| trim_temperature, -20 to 85 C spread | reported | 35.6 | 36.0 | 35.1 | transistors, trim |
-| integrator_stability, worst phase margin | at least 60 deg | 93.5 | 92.9 | 94.3 | transistors, stability |
-| reference_startup, after a supply ramp | at most 20 us | 0.66 | 0.54 | 0.59 | transistors, startup |
-| integrator_startup, from either rail | at most 10 us | 4.90 | 7.42 | 3.33 | transistors, startup |
-| pd_current, 20 us after PD, stretch | at most 0.5 uA | | | 0.41 | transistors, pd |
+| accuracy, worst \|M C_ref - C_x\| of 0.5, 1.0, 1.5 pF, N = 4 | at most 20 fF | 0.223 | 0.180 | 0.366 | extracted, accuracy |
+| inl, 0.2 to 2.0 pF (six values), N = 4, tt at 1.08 / 1.32 V | at most 4 fF (stretch 2) | 0.110 / 0.101 | | | extracted, inl |
+| resolution, rms of M C_ref at N = 64, 1 and 2 pF, quantization included | at most 2 fF | | 0.89 | | model (noise from .noise), resolution |
+| model_agreement, mean phi period of an offset and a reference phase | at most 2% | 0.242 | 0.070 | 0.357 | model against extracted, model |
+| function_tt and function, whole converter with dapcdc_seq, 1 pF, from the counts | at most 20 fF | 1.61 | 1.31 | 0.00 | extracted and RTL, convert |
+| supply_current, analog, over a conversion | at most 16 uA | 14.05 | | | extracted, convert |
+| wake_time, PD release to READY | at most 20 us | 16.08 | 16.08 | 16.08 | extracted and RTL, wake |
+| wake_iref and wake_ihold, at READY against final | at most 1% | 0.00 | 0.00 | 0.00 | extracted, wake |
+| droop, held current over 150 us (both configurations) | at most 0.5% | | | 0.135 | extracted core and bias, droop |
+| trim, after trim at 27 C | at most 5% | 1.49 | 1.77 | 1.68 | extracted, trim |
+| trim_mismatch, 10 samples at tt | at most 5% | 2.19 (worst) | | | extracted, trim |
+| trim_untrimmed, code 8 at 27 C | reported | -1.49 | -14.27 | +12.85 | extracted, trim |
+| trim_temperature, -20 to 85 C spread | reported | 35.6 | 36.0 | 35.1 | extracted, trim |
+| integrator_stability, worst phase margin | at least 60 deg | 93.5 | 92.9 | 94.3 | extracted, stability |
+| reference_startup, after a supply ramp | at most 20 us | 0.73 | 0.62 | 0.67 | extracted, startup |
+| integrator_startup, from either rail | at most 10 us | 4.90 | 7.42 | 3.33 | extracted, startup |
+| pd_current, 20 us after PD, stretch | at most 0.5 uA | | | 0.41 | extracted, pd |
 | logic_bench, failures of the sequencer bench around the model | 0 | 0 | | | RTL and model, logic |
 | logic_reset, unknown outputs in the reset test | 0 | 0 | | | RTL, reset |
-| flow_routed, flow_setup, flow_hold: violations, worst setup and hold slack at slow and fast, 5% derate | 0, at least 0 ns | 0, 1.71 ns, 0.124 ns | | | routed sequencer, flow |
-| logic_current, sequencer at 32 MHz, stretch | reported | 385 uA | | | routed sequencer at typical Liberty, flow |
-| comparator_drift, trip point over 1.5 ms (project row) | reported | -0.34 mV | -0.01 mV | -9.27 mV | transistors, comparator |
-| source_margins, current change for SENSE 50 mV off V_X (project row) | reported | 0.89% | 0.44% | 0.98% | transistors, margins |
-| sensor_cases, cases of tests/cases missed through the model (project row) | reported | 0 of 7 | 0 of 6 | 0 of 5 | model, cases |
-| dapcdc_core: DRC, LVS, area | 0 errors, match | 0, match, 31,744 um2 | | | layout, dapcdc_core.toml |
+| flow_routed, flow_setup, flow_hold: violations, worst setup and hold slack at slow and fast, 5% derate | 0, at least 0 ns | 0, 1.71 ns, 0.117 ns | | | routed sequencer, flow |
+| logic_current, sequencer at 32 MHz, stretch | reported | 450 uA | | | routed sequencer at typical Liberty, flow |
+| comparator_residue, \|cin - o1\| at the run edge after a part's end, 10 samples (project row) | at most 5 mV | 1.06 to 1.41 | 0.007 to 0.47 | 1.67 to 2.69 | extracted, comparator |
+| comparator_drift, trip point over 1.5 ms (project row) | reported | -0.23 mV | -0.17 mV | -6.97 mV | extracted, comparator |
+| source_margins, current change for SENSE 50 mV off V_X (project row) | reported | 0.89% | 0.44% | 0.98% | extracted, margins |
+| sensor_cases, cases of tests/cases missed through the model (project row) | reported | 0 | 0 | 0 | model, cases |
+| DRC, LVS of every drawn block | 0 errors, match | 0, match | | | layout, dapcdc_core.toml |
 
 The convert bench judges M from the sequencer's 32 MHz counts, which at N = 4
-quantize it to one count in 622 (tt), 764 (slow) and 501 (fast), 3.2, 2.6
-and 4.0 fF of C_x. Its 0.00 therefore means that the counts gave exactly 0.5
-(311 of 622 at tt); the deck benches (accuracy, inl) read the periods from
-the comparator edge times instead. Resolution is 0.60 fF at 1 pF and 0.94 fF
-at 2 pF over 100 conversions each. The model bench converts 1 pF at tt to the
-counts 280, 903 and 591 against the transistors' 280, 902 and 591. The
-logic current is OpenSTA's estimate with every input toggling in 0.1 of the
-clocks, mostly the clock tree; the sequencer has no clock gating, and CLK may
-be stopped while the macro is idle.
+quantize it to one count in about 620 (tt), 760 (slow) and 500 (fast), 3.2,
+2.6 and 4.0 fF of C_x, so its 1.61 fF at tt is half a count (282, 903 and
+593). The deck benches (accuracy, inl) read the periods from the comparator
+edge times. The first-period shortfall's spread across the three phases of a
+conversion was 1.45, 2.58 and 1.88 ns in the accuracy bench (tt, slow,
+fast), 0.92, 0.61 and 1.67 ns in the convert bench and 0.93, 0.62 and 1.69 ns
+in the model's transistor loop; 2.6 ns at N = 4 is about 0.3 fF of M C_ref.
+In the inl bench, whose sensor phases run 0.2 to 2.0 pF, the shortfall moves
+with the selected capacitance (9.8 and 9.4 ns from the shared offset phase to
+the 2 pF sensor phase), as a gain that the best-fit line removes.
 
-Planted faults, each a patch that signoff applies to a copy, were all caught
-in the same run. In dapcdc they are a reference resistor segment left out
-(caught by trim), the hold switches opened in idle (logic_bench), and the
-integrator's bias copy drawn with four series units instead of two. That one
-halves IB_INT and moves the integrator's g_m, a parameter of the model, from
-156 to 88 uS at slow, and integrator_startup catches it (12.9 us at slow; both
-from `signoff sim` on a patched copy). In dapcdc_core a replica finger is left
-out of the sink row of the layout, and LVS catches it.
+Planted faults, each a patch that signoff applies to a copy: in dapcdc, a
+reference resistor segment left out of the bias's layout (trim, 34% at slow
+on a copy with ``signoff sim``), the hold switches opened in idle
+(logic_bench) and the integrator copy's mirror units drawn half wide in the
+bias's layout, which halves IB_INT and with it the integrator's g_m, a
+parameter of the model (integrator_startup, 14.2 us at slow on a copy). In
+the drawn-block configuration, a replica finger left out of the core's sink
+row and a K unit left out of the bias's pair, both caught by LVS.
 
-Runs outside CI, each recorded with its tree: one conversion at N = 8
-through the sequencer on transistors at tt (`make parts`, two parts of four
-periods a phase, on 338ae2d), whose counts 560, 1,804 and 1,182 are those of
-the model at the same corner, with no extra or missing edge; the model's
-linearity at N = 64 (INL 1.94 fF with the noise off, from the parts' coherent
-rounding; model-linearity.rst), mismatch (worst trim 2.86% at slow and 2.87%
-at fast over 10 samples, one conversion at 1 pF 0.41 to 0.46 fF over 3
-samples at tt and fast; mismatch.rst), the crossed corners (every row met,
-the fs conversion 11.9 fF; crossed-corners.rst), the reference noise
-(reference-noise.rst) and one conversion at N = 64 at fast (0.38 fF, no extra
-or missing edge; long-conversion.rst).
+Runs outside CI, each recorded with its tree: the mixed processes fs and sf
+at -20 and 85 C and at 1.08 and 1.32 V (`make mixed` on c38cad1, one
+conversion at 1 pF 0.151 to 0.248 fF, residue at most 2.18 mV;
+crossed-corners.rst), one conversion at 1 pF with 10 mismatch samples at slow
+and at fs, 1.2 V, -20 C (0.086 and 0.173 fF worst; mismatch.rst), one
+conversion at N = 8 through the sequencer on transistors (`make parts`, on
+338ae2d, before this work), the model's linearity at N = 64
+(model-linearity.rst), trim under mismatch at slow and fast (mismatch.rst),
+the older crossed corners (crossed-corners.rst), the reference noise
+(reference-noise.rst) and one conversion at N = 64 at fast
+(long-conversion.rst). Against the 14 fF aim (30% margin on 20 fF), the worst
+crossing is 0.25 fF and the worst sample 0.17 fF.
 
 ### CPU time
 
 | Run | CPU time (user + system) | Wall time |
 |---|---|---|
-| .ci/run, the run above, 8 cores (`/usr/bin/time -v bash .ci/run`) | 7,966 s (133 CPU-minutes) | 21 min 51 s |
-| the landed conversion deck (benches/conversion.sp of commit 1b29f4b) at tt, Cx = 1 pF, timed beside it | 969 s | 18 min 3 s |
-| .ci/run on 338ae2d, the same benches, beside its own reference run of 983 s | 8,151 s | 22 min 24 s |
-| .ci/run on a01337e, the same benches, beside its own reference run of 1,091 s | 8,787 s | 24 min 36 s |
-| .ci/run on 87d87af, the same benches, beside its own reference run of 1,388 s | 10,721 s | 29 min 7 s |
-| .ci/run on abb7629, without the model, resolution, cases and flow benches, beside its own reference run of 1,107 s | 7,042 s | 20 min 24 s |
+| .ci/run on 60b9646, 8 cores (`/usr/bin/time -v bash .ci/run`) | 17,080 s (285 CPU-minutes) | 59 min 50 s |
+| the landed conversion deck (benches/conversion.sp of commit 1b29f4b) at tt, Cx = 1 pF, timed beside it | 1,300 s | 24 min 40 s |
+| .ci/run on 581cd97 (the same benches; its run stopped at the faults) | 16,275 s | 54 min 47 s |
+| the landed conversion deck, timed beside that run | 1,238 s | 23 min 24 s |
+| .ci/run on 071a44d, before this work (the core drawn), beside its own reference run of 969 s | 7,966 s | 21 min 51 s |
 
-CI's CPU time is 8.22 times that of one run of the landed deck, against the
-aim of at most five times, and 133 CPU-minutes against about 100: this is open
-(signoff/pending, ci_cpu). The same benches gave 8.30 times on 338ae2d, 8.05
-times on a01337e and 7.72 times on 87d87af, so the host moves the ratio by
-several percent. The benches added with the model, the flow and the sensor
-cases took about 2,050 s of the run on a01337e by the wall time of their run
-folders: the model bench 365 to 452 s a corner (its short transistor loop is
-most of it), the flow 308 s, the cases 89 to 118 s a corner and resolution 209
-s. The accuracy, inl and convert benches still take about 70%; their cost is
-set by the roughly 600 time points that the phase logic takes at each
-comparator decision (bench-solver-cost.rst). On a 2-core host of this speed CI
-would take about 67 minutes. Hosts differ up to five times in ngspice speed,
-so compare these figures as ratios.
+CI's CPU time is 13.1 times that of one run of the landed deck timed beside
+it, against the aim of at most five times and 8.22 times before this work,
+and 285 CPU-minutes against about 100: this is open (signoff/pending,
+ci_cpu), and it has moved further from the aim. On a 2-core host of this
+speed CI would take about 140 minutes, past the 120 minutes in which a run
+must end. Three things added to it. Every analog block is extracted, which
+makes a conversion about a quarter dearer (side by side: 336 s with the core
+alone drawn, 419 s with every block; bench-solver-cost.rst). The comparator's
+residue runs under mismatch at each corner, 30 runs of about 47 s. And three
+of the slow corner's conversion decks (accuracy, convert and the model's
+loop) stopped with "timestep too small" on drx under trap and were run again
+with gear and a 10 ns step, which took the accuracy bench at slow to 3,109 s
+of its run folder's wall time against 1,512 s at tt. Hosts differ up to five
+times in ngspice speed, so compare these figures as ratios.
 
 ## Known limits
 
