@@ -82,7 +82,11 @@ temporary file in the kit's PCell library. That hazard is fixed on dff6262,
 whose layouts are the same, and on a clean clone of it the drawn-block
 configuration (signoff/dapcdc_core.toml, never reached in the run above)
 ended in SIGNOFF PASS, with both of its layout faults caught, and dapcdc's
-faults were run again with `signoff run --only faults` (FAULTS). Every analog block is drawn, and every transistor bench simulates
+faults were run again with `signoff run --only faults`. Each patched copy
+failed its row (trim 34 to 80% at the three corners, integrator_startup
+14.2 us at slow, 17 failures of the logic bench). That run then began a
+whole clean run of the rows to compare against, which was stopped; the clean
+rows are the ones met in the run on 60b9646. Every analog block is drawn, and every transistor bench simulates
 the extracted netlists of all five. signoff still calls a row "on the
 schematic" where the bench also holds kit cells of its own (the buffers on
 the control pins, a gate that loads the comparator). The model's figures use
