@@ -73,7 +73,7 @@ Pins
 Pin                 Direction   Function
 ==================  ==========  ===============================================================
 AVDD, AVSS          supply      analog supply, 1.08 to 1.32 V
-DVDD, DVSS          supply      sequencer supply, same range
+DVDD, DVSS          supply      sequencer supply, the same supply as AVDD and AVSS
 SENSE               analog      sense terminals of the sensor and of C_ref, held at V_X
 DRX                 analog out  drive terminal of the sensor, AVSS or AVDD
 DRREF               analog out  drive terminal of C_ref, AVSS or AVDD
@@ -94,6 +94,10 @@ COUNT_X[19:0]       out         clocks of the sensor phase
 
 TRIM is read by the analog macro, so its levels are AVDD and AVSS. The other
 logic pins belong to the sequencer on DVDD.
+
+DVDD must be connected to AVDD, and DVSS to AVSS. The sequencer's sample
+signal drives the source's NMOS hold switch at the DVDD level, so with DVDD
+below AVDD the held source current may not sample after a wake-up.
 
 Wake-up and conversion timing
 -----------------------------
@@ -173,8 +177,8 @@ C_x follows from the three counts and the external reference:
 
     C_x = C_ref (COUNT_X - COUNT_OFF) / (COUNT_REF - COUNT_OFF),   C_ref = 2 pF
 
-With the counts above, C_x = 2 pF x (591 - 280) / (902 - 280) = 2 pF x 311 / 622
-= 1.000 pF. One count of COUNT_X is worth C_ref / (COUNT_REF - COUNT_OFF), which
+With the counts above, C_x = 2 pF x (593 - 282) / (903 - 282) = 2 pF x 311 / 621
+= 1.002 pF. One count of COUNT_X is worth C_ref / (COUNT_REF - COUNT_OFF), which
 is 3.2 fF at N = 4 and about 0.2 fF at N = 64 at tt. Note that the sixteen
 parts of a phase at N = 64 round alike when nothing moves their ends, so with
 the noise off the model's step stays at 3.2 fF (note "Linearity of the model
@@ -184,7 +188,7 @@ frequency cancel.
 
 The difference COUNT_REF - COUNT_OFF also gives the integration current. A
 period lasts AVDD C (1/I_sink + 1/I_source), so the harmonic mean of the two
-currents is I = 2 N AVDD C_ref f_CLK / (COUNT_REF - COUNT_OFF). The 622 counts
+currents is I = 2 N AVDD C_ref f_CLK / (COUNT_REF - COUNT_OFF). The 621 counts
 above give 0.99 uA at 1.2 V, and the trim bench reads 1.5% under 1 uA at code 8
 at tt.
 

@@ -212,7 +212,7 @@ times in ngspice speed, so compare these figures as ratios.
 | Pin | Dir | Function |
 |---|---|---|
 | AVDD, AVSS | supply | analog supply, 1.08 to 1.32 V |
-| DVDD, DVSS | supply | sequencer supply, same range |
+| DVDD, DVSS | supply | sequencer supply, the same supply as AVDD and AVSS |
 | SENSE | analog | sense terminals of the sensor and C_ref, held at virtual ground |
 | DRX, DRREF | analog out | drive terminals of the sensor and C_ref |
 | PD | in | power-down, active high, asynchronous |
