@@ -50,6 +50,9 @@ module dapcdc_pm (
     real loop_frozen  = 0.0;
     integer seed      = 1;
 
+    // voltage in series with the comparator's input (V), which a bench may step
+    real v_in = 0.0;
+
     real sink_held;
     real source_held;
     real loop_error;
@@ -109,11 +112,37 @@ module dapcdc_pm (
         return (total < t_blank + t_d) ? t_blank + t_d : total;
     endfunction
 
+    // Waits for a crossing that is due at time due (s) with v_in at zero and
+    // moves by per_volt (s/V) with v_in, and returns its time. A change of
+    // v_in that carries the comparator's input past its trip level trips it
+    // at once.
+    task automatic await_crossing(input real due, input real per_volt, output real crossing);
+        logic timed_out;
+        timed_out = 1'b0;
+        crossing = due + per_volt * v_in;
+        while (!timed_out && crossing * 1e9 > $realtime) begin
+            fork
+                begin
+                    #(crossing * 1e9 - $realtime);
+                    timed_out = 1'b1;
+                end
+                @(v_in);
+            join_any
+            disable fork;
+            if (!timed_out)
+                crossing = due + per_volt * v_in;
+        end
+        if (crossing * 1e9 < $realtime)
+            crossing = $realtime * 1e-9;
+    endtask
+
     // loop
     // Times are kept in seconds against the nominal crossings, so crossing
-    // noise does not accumulate from one half period to the next.
+    // noise does not accumulate from one half period to the next. VINT rises
+    // in phi1, so a positive v_in brings a crossing forward there and delays
+    // it in phi2.
     task automatic oscillate(input integer id);
-        real nominal, jitter, wake_at;
+        real nominal, slope, wake_at;
         logic sinking, first;
         sinking = 1'b1;
         first = 1'b1;
@@ -122,10 +151,9 @@ module dapcdc_pm (
         while (run_a && !pd_a && id == run_id) begin
             nominal = nominal + half_period(sinking, first);
             first = 1'b0;
-            jitter  = v_cross * c_int / (sinking ? sink_held : source_held) * gauss();
-            wake_at = nominal + jitter;
-            if (wake_at * 1e9 > $realtime)
-                #(wake_at * 1e9 - $realtime);
+            slope = (sinking ? sink_held : source_held) / c_int;
+            await_crossing(nominal + v_cross / slope * gauss(), (sinking ? -1.0 : 1.0) / slope,
+                           wake_at);
             if (run_a && !pd_a && id == run_id) begin
                 sinking = ~sinking;
                 phi = sinking;
