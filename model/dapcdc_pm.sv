@@ -9,10 +9,11 @@
 // starts from V_X with nothing to take back, so it carries half the loop term.
 // Each resample freezes one current error per
 // side, mostly common to both, and each reset release one error of the loop
-// term. The noise at a crossing moves that crossing alone, so it lengthens one
-// half period and shortens the next. The parameters come from block
-// simulations as plusargs (+i_sink=1e-6 ...); the bench sets c_x between
-// conversions.
+// term. A crossing that comes late by dt, from noise or from v_in, leaves
+// VINT past its trip level, and the next half period starts from there, so
+// both half periods beside the crossing grow by dt and the part by 2 dt, as
+// the 2 t_d term does. The parameters come from block simulations as
+// plusargs (+i_sink=1e-6 ...); the bench sets c_x between conversions.
 
 `timescale 1ns / 1ps
 
@@ -137,23 +138,27 @@ module dapcdc_pm (
     endtask
 
     // loop
-    // Times are kept in seconds against the nominal crossings, so crossing
-    // noise does not accumulate from one half period to the next. VINT rises
-    // in phi1, so a positive v_in brings a crossing forward there and delays
-    // it in phi2.
+    // quiet is a crossing's time without its own error. The integrator holds
+    // VINT where the comparator tripped, so a crossing late by dt leaves VINT
+    // slope dt past the trip level, and the next half period takes that back
+    // first. VINT rises in phi1, so a positive v_in brings a crossing forward
+    // there and delays it in phi2.
     task automatic oscillate(input integer id);
-        real nominal, slope, wake_at;
+        real start, slope, quiet, crossing, carried;
         logic sinking, first;
         sinking = 1'b1;
         first = 1'b1;
         phi = 1'b1;
-        nominal = $realtime * 1e-9;
+        start = $realtime * 1e-9;
+        carried = 0.0;
         while (run_a && !pd_a && id == run_id) begin
-            nominal = nominal + half_period(sinking, first);
-            first = 1'b0;
             slope = (sinking ? sink_held : source_held) / c_int;
-            await_crossing(nominal + v_cross / slope * gauss(), (sinking ? -1.0 : 1.0) / slope,
-                           wake_at);
+            quiet = start + half_period(sinking, first) + carried / slope;
+            first = 1'b0;
+            await_crossing(quiet + v_cross / slope * gauss(), (sinking ? -1.0 : 1.0) / slope,
+                           crossing);
+            carried = slope * (crossing - quiet);
+            start = crossing;
             if (run_a && !pd_a && id == run_id) begin
                 sinking = ~sinking;
                 phi = sinking;

@@ -22,6 +22,7 @@ ROW_VIEWS = {
     "resolution": "model",
     "sensor_cases": "model",
     "model_agreement": "model against extracted blocks",
+    "model_crossing_carry": "model",
     "logic_bench": "RTL with the model",
     "logic_reset": "RTL",
     "flow_routed": "routed sequencer",
