@@ -39,7 +39,8 @@ In the converter the noise at each crossing (about 7 ns rms at a crossing at
 tt from the model's v_cross, against a clock period of 31 ns) and the frozen
 current errors move each part's end by a fraction of a clock, which dithers
 the rounding. The resolution row, which runs the model with that noise at the
-slow corner, includes the effect: 0.60 fF rms at 1 pF and 0.94 fF at 2 pF.
+slow corner, includes the effect: 1.41 fF rms at 1 pF and 1.61 fF at 2 pF
+(model, ``signoff sim signoff/dapcdc.toml resolution --corner slow`` on 4bcb886).
 How much of the mean error the dither removes was not simulated. A sequencer
 that starts alternate parts half a clock apart, or counts on both clock
 edges, would halve the step. Neither is built.

@@ -54,6 +54,11 @@ which cancels. At N = 4 a phase is one part, so the transistor benches do not
 change. The hold capacitors stay as drawn. dapcdc_seq now runs the parts,
 and the model draws one frozen error a part. The resolution row, which runs
 the model with its noise from .noise of the blocks at the slow corner, gives
-0.60 fF at 1 pF and 0.94 fF at 2 pF at N = 64 (model, CI on 87d87af). The
+1.41 fF at 1 pF and 1.61 fF at 2 pF at N = 64 (model, ``signoff sim
+signoff/dapcdc.toml resolution --corner slow`` on 4bcb886). Most of it is the
+loop's crossing noise, which enters a part twice at every inner crossing: with
+the frozen current and loop-term errors set to zero, the model gave 1.32 and
+1.37 fF on that run's parameters and seeds (one run_model call outside the
+project's commands). The
 model draws the parts' errors independently, where the spectrum above keeps
 some of them correlated, so the two estimates differ in that part.

@@ -94,12 +94,20 @@ parameters from block simulations of those same netlists at the same corner.
 The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap wcs)
 and fast (ff, 1.32 V, 85 C, res and cap bcs).
 
+The model's crossing law was mended after that run. The resolution row and
+model_crossing_carry come from `signoff sim signoff/dapcdc.toml resolution
+--corner slow` and `signoff sim signoff/dapcdc.toml crossing` on 4bcb886. The
+model's other rows run it with the noise off (model_agreement, logic_bench),
+whose counts the change leaves as they were, and the sensor cases missed none
+at any corner with the mended model (`signoff sim ... cases`).
+
 | Row | Limit | tt | slow | fast | View, bench |
 |---|---|---|---|---|---|
 | accuracy, worst \|M C_ref - C_x\| of 0.5, 1.0, 1.5 pF, N = 4 | at most 20 fF | 0.223 | 0.180 | 0.366 | extracted, accuracy |
 | inl, 0.2 to 2.0 pF (six values), N = 4, tt at 1.08 / 1.32 V | at most 4 fF (stretch 2) | 0.110 / 0.101 | | | extracted, inl |
-| resolution, rms of M C_ref at N = 64, 1 and 2 pF, quantization included | at most 2 fF | | 0.89 | | model (noise from .noise), resolution |
+| resolution, rms of M C_ref at N = 64, 1 and 2 pF, quantization included | at most 2 fF | | 1.61 | | model (noise from .noise), resolution |
 | model_agreement, mean phi period of an offset and a reference phase | at most 2% | 0.242 | 0.070 | 0.357 | model against extracted, model |
+| model_crossing_carry, a part's shift over that of one inner crossing moved by 10 mV in series with the comparator's input (project row) | 1.9 to 2.1 | 2.00 | | | model, crossing |
 | function_tt and function, whole converter with dapcdc_seq, 1 pF, from the counts | at most 20 fF | 1.61 | 1.31 | 0.00 | extracted and RTL, convert |
 | supply_current, analog, over a conversion | at most 16 uA | 14.05 | | | extracted, convert |
 | wake_time, PD release to READY | at most 20 us | 16.08 | 16.08 | 16.08 | extracted and RTL, wake |
