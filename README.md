@@ -74,19 +74,10 @@ blocks are not yet assembled into a drawn dapcdc_analog.
 ## Results
 
 Every figure below comes from the last run of .ci/run on a clean clone of
-commit 60b9646, on 2026-12-21, 8 cores, with ../shared beside it and an empty
-HOME. In that run every row of both configurations was met, and so were the
-logic fault and the integrator fault. The third planted fault failed to
-build: two layout builds started together and removed each other's
-temporary file in the kit's PCell library. That hazard is fixed on dff6262,
-whose layouts are the same, and on a clean clone of it the drawn-block
-configuration (signoff/dapcdc_core.toml, never reached in the run above)
-ended in SIGNOFF PASS, with both of its layout faults caught, and dapcdc's
-faults were run again with `signoff run --only faults`. Each patched copy
-failed its row (trim 34 to 80% at the three corners, integrator_startup
-14.2 us at slow, 17 failures of the logic bench). That run then began a
-whole clean run of the rows to compare against, which was stopped; the clean
-rows are the ones met in the run on 60b9646. Every analog block is drawn, and every transistor bench simulates
+commit 323d617, on 2026-12-21, 8 cores, with ../shared beside it and an empty
+HOME. Both configurations ended in SIGNOFF PASS: every row was met, each of
+the five planted faults failed its check, and the model missed no sensor
+case. Every analog block is drawn, and every transistor bench simulates
 the extracted netlists of all five. signoff still calls a row "on the
 schematic" where the bench also holds kit cells of its own (the buffers on
 the control pins, a gate that loads the comparator). The model's figures use
@@ -94,20 +85,13 @@ parameters from block simulations of those same netlists at the same corner.
 The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap wcs)
 and fast (ff, 1.32 V, 85 C, res and cap bcs).
 
-The model's crossing law was mended after that run. The resolution row and
-model_crossing_carry come from `signoff sim signoff/dapcdc.toml resolution
---corner slow` and `signoff sim signoff/dapcdc.toml crossing` on 4bcb886. The
-model's other rows run it with the noise off (model_agreement, logic_bench),
-whose counts the change leaves as they were, and the sensor cases missed none
-at any corner with the mended model (`signoff sim ... cases`).
-
 | Row | Limit | tt | slow | fast | View, bench |
 |---|---|---|---|---|---|
 | accuracy, worst \|M C_ref - C_x\| of 0.5, 1.0, 1.5 pF, N = 4 | at most 20 fF | 0.223 | 0.180 | 0.366 | extracted, accuracy |
 | inl, 0.2 to 2.0 pF (six values), N = 4, tt at 1.08 / 1.32 V | at most 4 fF (stretch 2) | 0.110 / 0.101 | | | extracted, inl |
 | resolution, rms of M C_ref at N = 64, 1 and 2 pF, quantization included | at most 2 fF | | 1.61 | | model (noise from .noise), resolution |
 | model_agreement, mean phi period of an offset and a reference phase | at most 2% | 0.242 | 0.070 | 0.357 | model against extracted, model |
-| model_crossing_carry, a part's shift over that of one inner crossing moved by 10 mV in series with the comparator's input (project row) | 1.9 to 2.1 | 2.00 | | | model, crossing |
+| model_crossing_carry, a part's shift over that of one inner crossing moved by 10 mV in series with the comparator's input (project row) | 1.9 to 2.1 | 2.00 | 2.00 | 2.00 | model, crossing |
 | function_tt and function, whole converter with dapcdc_seq, 1 pF, from the counts | at most 20 fF | 1.61 | 1.31 | 0.00 | extracted and RTL, convert |
 | supply_current, analog, over a conversion | at most 16 uA | 14.05 | | | extracted, convert |
 | wake_time, PD release to READY | at most 20 us | 16.08 | 16.08 | 16.08 | extracted and RTL, wake |
@@ -169,16 +153,21 @@ crossing is 0.25 fF and the worst sample 0.17 fF.
 
 | Run | CPU time (user + system) | Wall time |
 |---|---|---|
+| .ci/run on 323d617, 8 cores (`/usr/bin/time -v bash .ci/run`), no reference run beside it | 10,201 s (170 CPU-minutes) | 33 min 7 s |
 | .ci/run on 60b9646, 8 cores (`/usr/bin/time -v bash .ci/run`) | 17,080 s (285 CPU-minutes) | 59 min 50 s |
 | the landed conversion deck (benches/conversion.sp of commit 1b29f4b) at tt, Cx = 1 pF, timed beside it | 1,300 s | 24 min 40 s |
 | .ci/run on 581cd97 (the same benches; its run stopped at the faults) | 16,275 s | 54 min 47 s |
 | the landed conversion deck, timed beside that run | 1,238 s | 23 min 24 s |
 | .ci/run on 071a44d, before this work (the core drawn), beside its own reference run of 969 s | 7,966 s | 21 min 51 s |
 
-CI's CPU time is 13.1 times that of one run of the landed deck timed beside
-it, against the aim of at most five times and 8.22 times before this work,
-and 285 CPU-minutes against about 100: this is open (signoff/pending,
-ci_cpu), and it has moved further from the aim. On a 2-core host of this
+CI's CPU time on 60b9646 was 13.1 times that of one run of the landed deck
+timed beside it, against the aim of at most five times and 8.22 times before
+this work, and 285 CPU-minutes against about 100: this is open
+(signoff/pending, ci_cpu), and it has moved further from the aim. The run on
+323d617 had no reference run beside it, so it gives no ratio. It ran the same
+decks, with the same three slow-corner retries, on a faster host: the accuracy
+bench at tt took 836 s of its run folder's wall time there against 1,512 s on
+60b9646, so its 10,201 s is no cut in CI's work. On a 2-core host of this
 speed CI would take about 140 minutes, past the 120 minutes in which a run
 must end. Three things added to it. Every analog block is extracted, which
 makes a conversion about a quarter dearer (side by side: 336 s with the core
