@@ -329,8 +329,8 @@ under them.
 Known limits
 ------------
 
-* Resolution (1.61 fF at the slow corner, against 2 fF) comes from the model,
-  whose noise is an estimate from .noise of the blocks. ngspice has no periodic noise
+* Resolution (1.61 fF at the slow corner, against 2 fF, in the results run)
+  comes from the model, whose noise is an estimate from .noise of the blocks. ngspice has no periodic noise
   analysis, so the noise of the clocked loop is not simulated as such.
 * Only N = 4 is run on transistors in CI. One conversion at N = 64 at fast
   was run once, on a tree before the sequencer's parts, and one at N = 8 with

@@ -59,7 +59,7 @@ item is on the pending list, signoff/pending.
      - The noise budget missed the sampled reference and the reset sample.
      - moderate
      - Both are in the budget. The sampled reference is settled by C5. The model draws both, each from .noise of the blocks at the corner: one current error a part (common and per side) and one error of the loop term a reset release.
-     - resolution at slow (model, 1.61 fF at 2 pF)
+     - resolution at slow (model, 1.61 fF at 2 pF, signoff sim on 4bcb886)
    * - R9
      - A chattering loop or a lost edge reads as a valid count.
      - moderate
@@ -104,7 +104,7 @@ item is on the pending list, signoff/pending.
      - The reference noise frozen at each resample decides the hold capacitors. From .noise in the sampling state at the slow corner (schematic, benches/isrc_noise.sp), one draw a phase at N = 64 gives 1.9 fF at Cx = 1 pF and 3.5 fF at 2 pF. Most of it comes from the reference and the DAC's own diode, much of it flicker noise between 1 and 100 kHz.
      - serious
      - Hold capacitance and degeneration cannot reach 1 fF within the area and the wake-up, and a filtered DAC gate line needs megohms that leak. The sequence is changed instead: each phase at N = 8 or more is split into parts of four periods, interleaved offset, reference and sensor, each with a fresh sample. With the same spectrum that gives 0.29 fF at 1 pF and 1.0 fF at 2 pF at N = 64 (at the 1 fF line, not under it; parts of two periods give 0.52 fF), for a conversion 10% longer. The hold capacitors stay as drawn. dapcdc_seq runs the parts, and the model draws one error a part. The parts' quantization is coherent with the noise off (model-linearity.rst).
-     - make reference-noise (recorded in doc/notes/reference-noise.rst); resolution at slow, from the model with its noise at 1 and 2 pF (1.41 and 1.61 fF); logic bench at N = 2 to 256; make parts (N = 8 on transistors through the sequencer, the model's counts)
+     - make reference-noise (recorded in doc/notes/reference-noise.rst); resolution at slow, from the model with its noise at 1 and 2 pF (1.41 and 1.61 fF, signoff sim on 4bcb886); logic bench at N = 2 to 256; make parts (N = 8 on transistors through the sequencer, the model's counts)
    * - C6
      - No bench showed the sources' compliance (R4).
      - moderate
@@ -171,7 +171,7 @@ item is on the pending list, signoff/pending.
      - The bench feeds the comparator from the core's integrator and current sources, with C_off and C_ref on a drive buffer. A part ends with the drive high, the drive falls, and the reset follows 1 us later as in a conversion; cin - o1 is read at the next run edge. Its drift part re-centres VINT with the integrator's own reset line and steps VINT across the trip point for 1.5 ms while the comparator stays free.
      - comparator_residue (10 samples at tt, slow and fast) and comparator_drift (each corner)
    * - E7
-     - The model's crossing noise moved one crossing alone, so a part kept only its last crossing's error and resolution read 0.89 fF.
+     - Model crossing noise moved one crossing alone; a part kept only its last crossing's error, and resolution read 0.89 fF (CI on 60b9646).
      - moderate
-     - A late crossing's overshoot starts the next half period, as on the loop.
+     - A late crossing's overshoot starts the next half period.
      - model_crossing_carry; resolution at slow

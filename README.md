@@ -91,7 +91,7 @@ and fast (ff, 1.32 V, 85 C, res and cap bcs).
 | inl, 0.2 to 2.0 pF (six values), N = 4, tt at 1.08 / 1.32 V | at most 4 fF (stretch 2) | 0.110 / 0.101 | | | extracted, inl |
 | resolution, rms of M C_ref at N = 64, 1 and 2 pF, quantization included | at most 2 fF | | 1.61 | | model (noise from .noise), resolution |
 | model_agreement, mean phi period of an offset and a reference phase | at most 2% | 0.242 | 0.070 | 0.357 | model against extracted, model |
-| model_crossing_carry, a part's shift over that of one inner crossing moved by 10 mV in series with the comparator's input (project row) | 1.9 to 2.1 | 2.00 | 2.00 | 2.00 | model, crossing |
+| model_crossing_carry, a part's shift over that of one inner crossing moved by 10 mV in series with the comparator's input (project row) | 1.9 to 2.1 | 2.00 | | | model (default parameters), crossing |
 | function_tt and function, whole converter with dapcdc_seq, 1 pF, from the counts | at most 20 fF | 1.61 | 1.31 | 0.00 | extracted and RTL, convert |
 | supply_current, analog, over a conversion | at most 16 uA | 14.05 | | | extracted, convert |
 | wake_time, PD release to READY | at most 20 us | 16.08 | 16.08 | 16.08 | extracted and RTL, wake |
