@@ -74,7 +74,7 @@ blocks are not yet assembled into a drawn dapcdc_analog.
 ## Results
 
 Every figure below comes from the last run of .ci/run on a clean clone of
-commit 323d617, on 2026-12-21, 8 cores, with ../shared beside it and an empty
+commit cfc33d7, on 2026-12-21, 8 cores, with ../shared beside it and an empty
 HOME. Both configurations ended in SIGNOFF PASS: every row was met, each of
 the five planted faults failed its check, and the model missed no sensor
 case. Every analog block is drawn, and every transistor bench simulates
@@ -153,7 +153,8 @@ crossing is 0.25 fF and the worst sample 0.17 fF.
 
 | Run | CPU time (user + system) | Wall time |
 |---|---|---|
-| .ci/run on 323d617, 8 cores (`/usr/bin/time -v bash .ci/run`), no reference run beside it | 10,201 s (170 CPU-minutes) | 33 min 7 s |
+| .ci/run on cfc33d7, 8 cores (`/usr/bin/time -v bash .ci/run`), no reference run beside it | 9,622 s (160 CPU-minutes) | 32 min 13 s |
+| .ci/run on 323d617, the same benches, no reference run beside it | 10,201 s (170 CPU-minutes) | 33 min 7 s |
 | .ci/run on 60b9646, 8 cores (`/usr/bin/time -v bash .ci/run`) | 17,080 s (285 CPU-minutes) | 59 min 50 s |
 | the landed conversion deck (benches/conversion.sp of commit 1b29f4b) at tt, Cx = 1 pF, timed beside it | 1,300 s | 24 min 40 s |
 | .ci/run on 581cd97 (the same benches; its run stopped at the faults) | 16,275 s | 54 min 47 s |
@@ -163,11 +164,15 @@ crossing is 0.25 fF and the worst sample 0.17 fF.
 CI's CPU time on 60b9646 was 13.1 times that of one run of the landed deck
 timed beside it, against the aim of at most five times and 8.22 times before
 this work, and 285 CPU-minutes against about 100: this is open
-(signoff/pending, ci_cpu), and it has moved further from the aim. The run on
-323d617 had no reference run beside it, so it gives no ratio. It ran the same
-decks, with the same three slow-corner retries, on a faster host: the accuracy
-bench at tt took 836 s of its run folder's wall time there against 1,512 s on
-60b9646, so its 10,201 s is no cut in CI's work. On a 2-core host of this
+(signoff/pending, ci_cpu), and it has moved further from the aim. The runs on
+323d617 and cfc33d7 had no reference run beside them, so they give no ratio.
+They ran the same decks, with the same three slow-corner retries, on a faster
+host: the accuracy bench at tt took 836 and 792 s of its run folder's wall
+time there against 1,512 s on 60b9646, so their 10,201 and 9,622 s are no cut
+in CI's work, and 160 CPU-minutes is still over the aim. On 2 cores of that
+host the run on cfc33d7 would take at least 80 minutes (its CPU time over
+two), which is inside 120 only if both cores stay busy throughout; that was
+not run. On a 2-core host of this
 speed CI would take about 140 minutes, past the 120 minutes in which a run
 must end. Three things added to it. Every analog block is extracted, which
 makes a conversion about a quarter dearer (side by side: 336 s with the core
